@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* harness.inc                      supplies, clock, loads and the macro
+* ----------------------------------------------------------------------------
+* Each bench drives clksrc, sets the trim code and drives the input pair
+* sigp/sign around the common mode cm.
+
+.include ../spice/fujeta.spice
+
+* ---- supply and reference ---------------------------------------------------
+Vdd     vdd      0        {vdd}
+Vref    refsup   0        {vdd}
+Iref    refsup   iref     10u
+
+* ---- clock through 100 ohm, 1 ns edges --------------------------------------
+Rclk    clksrc   clk      100
+
+* ---- inputs through 100 ohm a side ------------------------------------------
+Vcm     cm       0        {vdd/2}
+Rinp    sigp     inp      100
+Rinn    sign     inn      100
+
+* ---- trim code --------------------------------------------------------------
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+.param bit5={floor(code/32)}
+Vt0     trim0    0        {bit0*vdd}
+Vt1     trim1    0        {bit1*vdd}
+Vt2     trim2    0        {bit2*vdd}
+Vt3     trim3    0        {bit3*vdd}
+Vt4     trim4    0        {bit4*vdd}
+Vt5     trim5    0        {bit5*vdd}
+
+* ---- macro and its 2 pF loads -----------------------------------------------
+Xdut    vdd 0 inp inn outp outn clk iref trim0 trim1 trim2 trim3 trim4 trim5  fujeta
+XCLP    outp     0        cap_cmim w=36.44u l=36.44u
+XCLN    outn     0        cap_cmim w=36.44u l=36.44u
+
+* ---- settled start ----------------------------------------------------------
+* The run starts in hold with the outputs at the common mode. The top plates
+* and vcmfb hold only charge, so 1 Gohm paths to the levels they settle at
+* (vcmi, and vbn where the CMFB balances) define the first operating point.
+* Against 2 pF and 0.5 pF they act over milliseconds, far beyond any run.
+.ic v(outp)={vdd/2} v(outn)={vdd/2}
+Rictp   xdut.tp     xdut.vcmi  1G noisy=0
+Rictn   xdut.tn     xdut.vcmi  1G noisy=0
+Ricfb   xdut.vcmfb  xdut.vbn   1G noisy=0

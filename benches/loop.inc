@@ -1,0 +1,62 @@
+* ----------------------------------------------------------------------------
+* loop.inc                         macro opened at the OTA outputs
+* ----------------------------------------------------------------------------
+* The blocks are connected exactly as in fujeta.spice, but the OTA drives ap
+* and an, and a Tian probe (a series voltage source and a shunt current
+* source on each side) joins them to outp and outn. The probe sources are
+* zero at DC, so transients and operating points see the closed macro.
+
+.include ../spice/fujeta.spice
+
+* ---- run controls -----------------------------------------------------------
+.param clklow=0 clkhigh={vdd} code=32
+.param rinit=1G rheld=1e15
+.param vcsp=0 vcsn=0 vsensep=0 vsensen=0 vbootp=0 vbootn=0
+.param vdm=0 vcm=0 idm=0 icm=0
+
+* ---- supply, reference, clock and shorted input ----------------------------
+Vdd     vdd      0        {vdd}
+Vref    refsup   0        {vdd}
+Iref    refsup   iref     10u
+Vclk    clksrc   0        PULSE({clklow} {clkhigh} 100n 1n 1n 499n 1u)
+Rclk    clksrc   clk      100
+Vcm     cm       0        {vdd/2}
+Rinp    cm       inp      100
+Rinn    cm       inn      100
+Vt5     trim5    0        {vdd}
+
+* ---- macro opened at the OTA outputs ----------------------------------------
+XRAIL    vdd 0 vddl                              switch_rail
+XCLOCK   vddl 0 clk p1e p1eb p1 p1b p2 p2b       clock_gen
+XBIAS    vdd 0 iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
+XOTA     vdd 0 tn tp ap an foldp foldn vcmfb vbp vbpc vbn vbnc  ota
+XTRIM    vdd 0 foldp foldn vbp vbpc 0 0 0 0 0 trim5  trim_dac
+XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
+XSAMPLER vddl vdd 0 inp inn outp outn tp tn vcmi p1e p1 p1b p2 p2b  sampler
+XCLP     outp     0        cap_cmim w=36.44u l=36.44u
+XCLN     outn     0        cap_cmim w=36.44u l=36.44u
+
+* ---- Tian probes ------------------------------------------------------------
+Vprobep  outp     ap       dc 0 ac {vcm + vdm}
+Vproben  outn     an       dc 0 ac {vcm - vdm}
+Iprobep  0        outp     dc 0 ac {icm + idm}
+Iproben  0        outn     dc 0 ac {icm - idm}
+
+* ---- start of the transients ------------------------------------------------
+.ic v(outp)={vdd/2} v(outn)={vdd/2}
+Rinitp   tp       vcmi     {rinit} noisy=0
+Rinitn   tn       vcmi     {rinit} noisy=0
+Rinitfb  vcmfb    vbn      {rinit} noisy=0
+
+* ---- DC paths of the charge-held nodes --------------------------------------
+* Each charge-held capacitor gets 1 Gohm in series with a bench source at the
+* voltage that it holds in the transient, so the small-signal analyses start
+* from the clocked state instead of a floating or railed node.
+Rheldcp  xsampler.bp  heldcp  {rheld} noisy=0
+Vheldcp  heldcp   tp       {vcsp}
+Rheldcn  xsampler.bn  heldcn  {rheld} noisy=0
+Vheldcn  heldcn   tn       {vcsn}
+Rheldsp  outp     heldsp   {rheld} noisy=0
+Vheldsp  heldsp   vcmfb    {vsensep}
+Rheldsn  outn     heldsn   {rheld} noisy=0
+Vheldsn  heldsn   vcmfb    {vsensen}

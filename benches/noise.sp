@@ -1,0 +1,129 @@
+* noise: held-output noise, track plus hold
+* ----------------------------------------------------------------------------
+* noise.sp                         track and hold noise from two .noise runs
+* ----------------------------------------------------------------------------
+* ngspice has no periodic noise analysis and its devices are silent in a
+* transient, so the figure is an estimate: the noise across the sampling
+* capacitors in track, which is frozen at the hold edge and appears at the
+* output, plus the output noise of the hold loop, each integrated from
+* 1 kHz to 10 GHz and added as root sum square.
+
+.include loop.inc
+
+* ---- charge across the sampling capacitors, differential ------------------
+Etrackp trackp 0       xsampler.bp tp  1
+Etrack  track  trackp  xsampler.bn tn  -1
+
+* ---- reference input of the .noise runs ------------------------------------
+* .noise refuses an input source with no AC value. Only the output noise is
+* used, so the reference source drives a noiseless dummy load.
+Vnoisein noisein  0        dc 0 ac 1
+Rnoisein noisein  0        1G noisy=0
+
+* ---- DC paths of the bootstrap capacitors in track -------------------------
+Rheldbp  xsampler.xswp.top  heldbp  {rheld} noisy=0
+Vheldbp  heldbp   xsampler.xswp.bot  {vbootp}
+Rheldbn  xsampler.xswn.top  heldbn  {rheld} noisy=0
+Vheldbn  heldbn   xsampler.xswn.bot  {vbootn}
+
+.control
+set num_threads=1
+save outp outn tp tn vcmfb vdd xsampler.bp xsampler.bn xsampler.xswp.top xsampler.xswp.bot xsampler.xswn.top xsampler.xswn.bot
+echo "noise: an estimate from .noise, since ngspice has no periodic noise analysis"
+
+* ---- clocked state in track and in hold -------------------------------------
+tran 1n 6.05u
+let track_at = 5.55e-6
+let hold_at = 6.0005e-6
+meas tran supply    find v(vdd)                at=$&track_at
+meas tran outp_trk  find v(outp)               at=$&track_at
+meas tran outn_trk  find v(outn)               at=$&track_at
+meas tran tp_trk    find v(tp)                 at=$&track_at
+meas tran tn_trk    find v(tn)                 at=$&track_at
+meas tran fb_trk    find v(vcmfb)              at=$&track_at
+meas tran bp_trk    find v(xsampler.bp)        at=$&track_at
+meas tran bn_trk    find v(xsampler.bn)        at=$&track_at
+meas tran topp_trk  find v(xsampler.xswp.top)  at=$&track_at
+meas tran botp_trk  find v(xsampler.xswp.bot)  at=$&track_at
+meas tran topn_trk  find v(xsampler.xswn.top)  at=$&track_at
+meas tran botn_trk  find v(xsampler.xswn.bot)  at=$&track_at
+meas tran outp_hld  find v(outp)               at=$&hold_at
+meas tran outn_hld  find v(outn)               at=$&hold_at
+meas tran tp_hld    find v(tp)                 at=$&hold_at
+meas tran tn_hld    find v(tn)                 at=$&hold_at
+meas tran fb_hld    find v(vcmfb)              at=$&hold_at
+meas tran bp_hld    find v(xsampler.bp)        at=$&hold_at
+meas tran bn_hld    find v(xsampler.bn)        at=$&hold_at
+
+* ---- track ------------------------------------------------------------------
+let value = supply
+alterparam clklow=$&value
+alterparam clkhigh=$&value
+alterparam rinit=1e15
+alterparam rheld=1e9
+let value = tran1.outp_trk - tran1.fb_trk
+alterparam vsensep=$&value
+let value = tran1.outn_trk - tran1.fb_trk
+alterparam vsensen=$&value
+let value = tran1.bp_trk - tran1.tp_trk
+alterparam vcsp=$&value
+let value = tran1.bn_trk - tran1.tn_trk
+alterparam vcsn=$&value
+let value = tran1.topp_trk - tran1.botp_trk
+alterparam vbootp=$&value
+let value = tran1.topn_trk - tran1.botn_trk
+alterparam vbootn=$&value
+reset
+op
+let distance = vector(7)
+let distance[0] = v(outp) - tran1.outp_trk
+let distance[1] = v(outn) - tran1.outn_trk
+let distance[2] = v(tp) - tran1.tp_trk
+let distance[3] = v(tn) - tran1.tn_trk
+let distance[4] = v(vcmfb) - tran1.fb_trk
+let distance[5] = v(xsampler.bp) - tran1.bp_trk
+let distance[6] = v(xsampler.bn) - tran1.bn_trk
+let op_track_mv = 1000*vecmax(abs(distance))
+print op_track_mv
+if op_track_mv > 10
+  echo "Error: the track operating point lies more than 10 mV from the transient"
+end
+noise v(track) vnoisein dec 20 1k 10G
+setplot noise1
+write track.raw onoise_spectrum
+let track_ngspice_uv = 1e6*noise2.onoise_total
+print track_ngspice_uv
+
+* ---- hold -------------------------------------------------------------------
+alterparam clklow=0
+alterparam clkhigh=0
+let value = tran1.outp_hld - tran1.fb_hld
+alterparam vsensep=$&value
+let value = tran1.outn_hld - tran1.fb_hld
+alterparam vsensen=$&value
+let value = tran1.bp_hld - tran1.tp_hld
+alterparam vcsp=$&value
+let value = tran1.bn_hld - tran1.tn_hld
+alterparam vcsn=$&value
+reset
+op
+let distance = vector(7)
+let distance[0] = v(outp) - tran1.outp_hld
+let distance[1] = v(outn) - tran1.outn_hld
+let distance[2] = v(tp) - tran1.tp_hld
+let distance[3] = v(tn) - tran1.tn_hld
+let distance[4] = v(vcmfb) - tran1.fb_hld
+let distance[5] = v(xsampler.bp) - tran1.bp_hld
+let distance[6] = v(xsampler.bn) - tran1.bn_hld
+let op_hold_mv = 1000*vecmax(abs(distance))
+print op_hold_mv
+if op_hold_mv > 10
+  echo "Error: the hold operating point lies more than 10 mV from the transient"
+end
+noise v(outp,outn) vnoisein dec 20 1k 10G
+setplot noise3
+write hold.raw onoise_spectrum
+let hold_ngspice_uv = 1e6*noise4.onoise_total
+print hold_ngspice_uv
+.endc
+.end

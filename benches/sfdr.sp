@@ -1,0 +1,23 @@
+* sfdr: spurious-free dynamic range of a coherent held record
+* ----------------------------------------------------------------------------
+* sfdr.sp                          64 held samples of a 29/64 MHz sine
+* ----------------------------------------------------------------------------
+* 3.0 Vpp differential at 29/64 MHz, sampled at 1 MS/s: 64 samples hold
+* exactly 29 periods. Four samples run in first, and the record is checked
+* for a settled output common mode before its spectrum is taken.
+
+.param code=32
+.include harness.inc
+Vclk clksrc 0 PULSE(0 {vdd} 100n 1n 1n 499n 1u)
+
+* ---- input sine -------------------------------------------------------------
+Vhp  sigp cm  SIN(0 0.75 453.125k)
+Vhn  cm  sign SIN(0 0.75 453.125k)
+
+.control
+set num_threads=1
+save outp outn
+tran 1n 68.05u
+write sfdr.raw outp outn
+.endc
+.end

@@ -1,0 +1,107 @@
+# -----------------------------------------------------------------------------
+# trim_bench.py                        production trim of one mismatch sample
+# -----------------------------------------------------------------------------
+"""Trim one mismatch sample of the macro, then hold its code over supply and
+temperature.
+
+Every reading is a transient of three clock periods from the settled start of
+the bench harness, with the input shorted at the common mode, in one ngspice
+session so that the sample keeps its mismatch draw.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from fujeta import MeasurementError, command_line, figure_line
+from fujeta.spice_session import SpiceSession
+from fujeta.trim import search
+
+ROOT = Path(__file__).resolve().parent.parent
+READ_AT = "3.0005u"
+RUN_TO = "3.05u"
+PERIODS = 3
+HELD_CONDITIONS = ((3.0, -40.0), (3.0, 125.0), (3.6, -40.0), (3.6, 125.0))
+
+# Codes above 32 inject into foldp, which raises outp - outn.
+SLOPE_SIGN = 1
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def top_level():
+    """fujeta and sampler without their .include lines: the blocks come from the netlist."""
+    text = []
+    for name in ("sampler.spice", "fujeta.spice"):
+        source = (ROOT / "spice" / name).read_text()
+        text.append(re.sub(r"(?im)^\.include\s.*$", "", source))
+    return "\n".join(text)
+
+
+def deck(header, netlist):
+    harness = (ROOT / "benches" / "harness.inc").read_text()
+    harness, count = re.subn(r"(?im)^\.include\s+\S*fujeta\.spice\s*$", ".include top.spice", harness)
+    if count != 1:
+        raise MeasurementError("benches/harness.inc no longer includes fujeta.spice once")
+    return "\n".join([
+        "* trim: held offset of one mismatch sample",
+        f".include {header}",
+        f".include {netlist}",
+        ".param code=32",
+        harness,
+        "Vclk clksrc 0 PULSE(0 {vdd} 100n 1n 1n 499n 1u)",
+        "Vhp  sigp cm 0",
+        "Vhn  cm sign 0",
+        ".end",
+        "",
+    ])
+
+
+def main(argv=None):
+    header = _environment("SIGNOFF_HEADER")
+    netlist = _environment("SIGNOFF_NETLIST")
+    folder = Path(_environment("SIGNOFF_DIR"))
+    vdd = float(_environment("SIGNOFF_VDD"))
+    temp = float(_environment("SIGNOFF_TEMP"))
+
+    (folder / "top.spice").write_text(top_level())
+    (folder / "trim.sp").write_text(deck(header, netlist))
+    log = open(folder / "trim.log", "w")
+
+    with SpiceSession("trim.sp", cwd=folder) as session:
+        session.command("set num_threads=1")
+
+        def reading(code, supply=vdd, temperature=temp):
+            session.reset({"code": code, "vdd": supply}, temperature)
+            session.command(f"tran 1n {RUN_TO}")
+            session.command("let diff = v(outp) - v(outn)")
+            session.command(f"meas tran held find diff at={READ_AT}")
+            offset = 1000.0 * session.value("held")
+            log.write(f"code {code:2d}  {supply:.2f} V  {temperature:6.1f} C  {offset:9.4f} mV\n")
+            log.flush()
+            return offset
+
+        result = search(reading, slope_sign=SLOPE_SIGN)
+        held = [abs(reading(result.code, supply, temperature)) for supply, temperature in HELD_CONDITIONS]
+
+    readings = len(result.readings) + len(HELD_CONDITIONS)
+    return [
+        figure_line("offset_before_mv", result.offset_before_mv),
+        figure_line("offset_after_mv", abs(result.offset_mv)),
+        figure_line("offset_drift_mv", max(held + [abs(result.offset_mv)])),
+        figure_line("code_margin", min(result.code, 63 - result.code)),
+        figure_line("code", result.code),
+        figure_line("step_mv", result.step_mv),
+        figure_line("readings", readings),
+        figure_line("simulated_us", readings * PERIODS),
+    ]
+
+
+if __name__ == "__main__":
+    sys.exit(command_line(main, program="trim_bench"))

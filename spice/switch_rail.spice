@@ -1,0 +1,52 @@
+* ----------------------------------------------------------------------------
+* switch_rail.spice                  low-drop rail for the switch drivers
+* ----------------------------------------------------------------------------
+
+.subckt switch_rail vdd vss vddl
+
+* ---- dividers --------------------------------------------------------------
+* vddl regulates to 22/24 of vdd, a drop of 0.25 V at 3.0 V and 0.30 V at 3.6 V.
+* The feedback divider also sets the 15 uA bleed that defines the drop with the
+* clock stopped.
+XRREFT  vdd   ref   vss   rhigh w=1u   l=260u                       ; 13 units of 20 um, 5 uA
+XRREFB  ref   vss   vss   rhigh w=1u   l=220u                       ; 11 units of 20 um
+XRFBT   vddl  fb    vss   rhigh w=1u   l=74u                        ; 12 + 12 units, 15 uA bleed
+XRFBB   fb    vss   vss   rhigh w=1u   l=74u
+
+* ---- tail bias -------------------------------------------------------------
+XRBIAS  vdd   bias  vss   rhigh w=0.5u l=300u                       ; about 3 uA from (vdd - Vgs) / 0.9 Mohm
+XMBIAS  bias  bias  vss   vss   sg13_hv_nmos w=2u   l=4u          ; long channel, mirror accuracy
+XMTAIL  tail  bias  vss   vss   sg13_hv_nmos w=8u   l=4u  ng=4    ; four times the bias branch, 11 uA
+
+* ---- error amplifier -------------------------------------------------------
+XMINF   mir   fb    tail  vss   sg13_hv_nmos w=20u  l=1u  ng=2    ; weak inversion for gain, about 2 mV sigma at vddl
+XMINR   gate  ref   tail  vss   sg13_hv_nmos w=20u  l=1u  ng=2
+XMLD    mir   mir   vdd   vdd   sg13_hv_pmos w=8u   l=0.5u        ; current density of the pass device
+XMLO    gate  mir   vdd   vdd   sg13_hv_pmos w=8u   l=0.5u
+* The load resistor keeps the gain low, so the amplifier pole stays above the
+* crossover set by the reservoir.
+XRLOAD  gate  mir   vss   rhigh w=1u   l=147u                       ; 200 kohm
+
+* ---- pass device -----------------------------------------------------------
+XMPASS  vddl  gate  vdd   vdd   sg13_hv_pmos w=40u  l=0.5u ng=4   ; five times the load device, 30 uA at balance
+
+* ---- reservoir -------------------------------------------------------------
+XMRES1  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40  ; 17.6 pF each, 211 pF against about 7 pC drawn per clock edge
+XMRES2  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES3  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES4  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES5  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES6  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES7  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES8  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES9  vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES10 vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES11 vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+XMRES12 vss   vddl  vss   vss   sg13_hv_nmos w=400u l=10u ng=40
+
+* ---- wire loads ------------------------------------------------------------
+XCPG    gate  vss   cparasitic c=5f
+XCPF    fb    vss   cparasitic c=5f
+XCPR    ref   vss   cparasitic c=5f
+
+.ends switch_rail
