@@ -30,7 +30,7 @@ XRAIL    vdd 0 vddl                              switch_rail
 XCLOCK   vddl 0 clk p1e p1eb p1 p1b p2 p2b       clock_gen
 XBIAS    vdd 0 iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
 XOTA     vdd 0 tn tp ap an foldp foldn vcmfb vbp vbpc vbn vbnc  ota
-XTRIM    vdd 0 foldp foldn vbp vbpc 0 0 0 0 0 trim5  trim_dac
+XTRIM    vdd vddl 0 foldp foldn vbp vbpc 0 0 0 0 0 trim5  trim_dac
 XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
 XSAMPLER vddl vdd 0 inp inn outp outn tp tn vcmi p1e p1 p1b p2 p2b  sampler
 XCLP     outp     0        cap_cmim w=36.44u l=36.44u

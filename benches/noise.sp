@@ -56,25 +56,48 @@ meas tran bp_hld    find v(xsampler.bp)        at=$&hold_at
 meas tran bn_hld    find v(xsampler.bn)        at=$&hold_at
 
 * ---- track ------------------------------------------------------------------
+* Leakage at 125 C drops up to half a volt across a 1 Gohm path, so each held
+* source is corrected by the distance left at the previous operating point
+* before the distance is judged. The bootstrap capacitors are the exception:
+* at 125 C their 1 Gohm path cannot supply the leakage of the switch gate,
+* which stays near 3.2 V in DC whatever the source, so their paths keep the
+* transient value and the gate's distance is only printed. It raises the
+* switch resistance, not the kT/C noise left on the sampling capacitors.
 let value = supply
 alterparam clklow=$&value
 alterparam clkhigh=$&value
 alterparam rinit=1e15
 alterparam rheld=1e9
 let value = tran1.outp_trk - tran1.fb_trk
-alterparam vsensep=$&value
+set sensep = "$&value"
 let value = tran1.outn_trk - tran1.fb_trk
-alterparam vsensen=$&value
+set sensen = "$&value"
 let value = tran1.bp_trk - tran1.tp_trk
-alterparam vcsp=$&value
+set csp = "$&value"
 let value = tran1.bn_trk - tran1.tn_trk
-alterparam vcsn=$&value
+set csn = "$&value"
 let value = tran1.topp_trk - tran1.botp_trk
-alterparam vbootp=$&value
+set bootp = "$&value"
 let value = tran1.topn_trk - tran1.botn_trk
-alterparam vbootn=$&value
-reset
-op
+set bootn = "$&value"
+alterparam vbootp=$bootp
+alterparam vbootn=$bootn
+repeat 8
+  alterparam vsensep=$sensep
+  alterparam vsensen=$sensen
+  alterparam vcsp=$csp
+  alterparam vcsn=$csn
+  reset
+  op
+  let value = $sensep + (tran1.outp_trk - tran1.fb_trk) - (v(outp) - v(vcmfb))
+  set sensep = "$&value"
+  let value = $sensen + (tran1.outn_trk - tran1.fb_trk) - (v(outn) - v(vcmfb))
+  set sensen = "$&value"
+  let value = $csp + (tran1.bp_trk - tran1.tp_trk) - (v(xsampler.bp) - v(tp))
+  set csp = "$&value"
+  let value = $csn + (tran1.bn_trk - tran1.tn_trk) - (v(xsampler.bn) - v(tn))
+  set csn = "$&value"
+end
 let distance = vector(7)
 let distance[0] = v(outp) - tran1.outp_trk
 let distance[1] = v(outn) - tran1.outn_trk
@@ -84,29 +107,44 @@ let distance[4] = v(vcmfb) - tran1.fb_trk
 let distance[5] = v(xsampler.bp) - tran1.bp_trk
 let distance[6] = v(xsampler.bn) - tran1.bn_trk
 let op_track_mv = 1000*vecmax(abs(distance))
-print op_track_mv
+let op_boot_mv = 1000*(v(xsampler.xswp.top) - v(xsampler.xswp.bot) - (tran1.topp_trk - tran1.botp_trk))
+print op_track_mv op_boot_mv
 if op_track_mv > 10
   echo "Error: the track operating point lies more than 10 mV from the transient"
 end
 noise v(track) vnoisein dec 20 1k 10G
-setplot noise1
-write track.raw onoise_spectrum
-let track_ngspice_uv = 1e6*noise2.onoise_total
+let track_ngspice_uv = 1e6*onoise_total
 print track_ngspice_uv
+setplot previous
+write track.raw onoise_spectrum
 
 * ---- hold -------------------------------------------------------------------
 alterparam clklow=0
 alterparam clkhigh=0
 let value = tran1.outp_hld - tran1.fb_hld
-alterparam vsensep=$&value
+set sensep = "$&value"
 let value = tran1.outn_hld - tran1.fb_hld
-alterparam vsensen=$&value
+set sensen = "$&value"
 let value = tran1.bp_hld - tran1.tp_hld
-alterparam vcsp=$&value
+set csp = "$&value"
 let value = tran1.bn_hld - tran1.tn_hld
-alterparam vcsn=$&value
-reset
-op
+set csn = "$&value"
+repeat 4
+  alterparam vsensep=$sensep
+  alterparam vsensen=$sensen
+  alterparam vcsp=$csp
+  alterparam vcsn=$csn
+  reset
+  op
+  let value = $sensep + (tran1.outp_hld - tran1.fb_hld) - (v(outp) - v(vcmfb))
+  set sensep = "$&value"
+  let value = $sensen + (tran1.outn_hld - tran1.fb_hld) - (v(outn) - v(vcmfb))
+  set sensen = "$&value"
+  let value = $csp + (tran1.bp_hld - tran1.tp_hld) - (v(xsampler.bp) - v(tp))
+  set csp = "$&value"
+  let value = $csn + (tran1.bn_hld - tran1.tn_hld) - (v(xsampler.bn) - v(tn))
+  set csn = "$&value"
+end
 let distance = vector(7)
 let distance[0] = v(outp) - tran1.outp_hld
 let distance[1] = v(outn) - tran1.outn_hld
@@ -121,9 +159,9 @@ if op_hold_mv > 10
   echo "Error: the hold operating point lies more than 10 mV from the transient"
 end
 noise v(outp,outn) vnoisein dec 20 1k 10G
-setplot noise3
-write hold.raw onoise_spectrum
-let hold_ngspice_uv = 1e6*noise4.onoise_total
+let hold_ngspice_uv = 1e6*onoise_total
 print hold_ngspice_uv
+setplot previous
+write hold.raw onoise_spectrum
 .endc
 .end

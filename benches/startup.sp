@@ -60,7 +60,6 @@ end
 
 * ---- last sample outside the limit ----------------------------------------
 let error = abs(held - 1.5)
-print held
 let last = -1
 let k = 0
 while k < count

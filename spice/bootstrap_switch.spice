@@ -36,6 +36,7 @@ XMON    ctl   p1    bot   vss   sg13_hv_nmos w=0.5u l=1.5u        ; weak, XMTOP 
 XMOFF   offm  gate  top   top   sg13_hv_pmos w=4u   l=0.5u        ; turns XMTOP off as soon as the discharge opens 1 V across it
 XMOFFE  ctl   p1    offm  top   sg13_hv_pmos w=4u   l=0.5u        ; keeps XMOFF from fighting XMON at the start of track
 XMKEEP  ctl   gate  bot   vss   sg13_hv_nmos w=0.3u l=4u          ; holds ctl at the bottom plate against leakage, loses to XMOFF in hold
+XCCTL   ctl   vss   cap_cmim w=2.6u l=2.6u                          ; 10 fF against the p1 edge that XMOFFE and XMON couple onto ctl
 
 * The bottom plate is pulled to the input through 19 kohm, so the gate climbs
 * from vddl to in + vddl over several ns and the sampling capacitor keeps up.

@@ -19,7 +19,7 @@ XBIAS    vdd vss iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
 
 * ---- hold amplifier ---------------------------------------------------------
 XOTA     vdd vss tn tp outp outn foldp foldn vcmfb vbp vbpc vbn vbnc  ota
-XTRIM    vdd vss foldp foldn vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5  trim_dac
+XTRIM    vdd vddl vss foldp foldn vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5  trim_dac
 XCMFB    vdd vss outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
 
 * ---- sampling network -------------------------------------------------------

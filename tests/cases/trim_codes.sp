@@ -10,6 +10,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../../spice/bias_gen.spice
 .include ../../spice/trim_dac.spice
+.include ../../spice/switch_rail.spice
 
 .param code=32
 .param bit0={code-2*floor(code/2)}
@@ -24,7 +25,8 @@ Iref    vdd      iref     10u
 Xbias   vdd 0 iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
 Vfoldp  foldp    0        0.35
 Vfoldn  foldn    0        0.35
-Xdac    vdd 0 foldp foldn vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5  trim_dac
+Xrail   vdd 0 vddl  switch_rail
+Xdac    vdd vddl 0 foldp foldn vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5  trim_dac
 Vt0     trim0    0        {bit0*3.3}
 Vt1     trim1    0        {bit1*3.3}
 Vt2     trim2    0        {bit2*3.3}

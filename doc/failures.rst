@@ -1,0 +1,118 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst                       design failures, causes and fixes
+.. ---------------------------------------------------------------------------
+
+====================
+Fujeta failure log
+====================
+
+Each design failure met while building the macro is kept here with its cause
+and fix, newest last within each block. Figures are from schematic runs at the
+corner named.
+
+1 OTA and bias
+==============
+
+1.1 Loop gain of 60 dB at tt
+   The first folding sources (30u/1.3u) and cascodes (30u/0.6u) ran at
+   0.26 V drain-source, where the hv NMOS output conductance is high (an Early
+   voltage near 3 V). The folding sources were lengthened to 3 um, the
+   cascodes to 1.2 um, and the folding-source drain bias raised to 0.34 V.
+   The loop gain at vdd/2 is now 72 dB at tt.
+
+1.2 Loop gain 6.6 dB below open-loop gain times beta
+   At low frequency the folding nodes swing about 43 times the input, and the
+   pair's gate-drain capacitance feeds that back. The stability bench
+   therefore reports the loop gain measured in the loop, never A times beta.
+
+1.3 Folding-source drain voltage from 0.18 V to 0.35 V over the corners
+   A small diode for vbnc did not track process and temperature. It was
+   replaced by a cascode replica standing on an rppd resistor, which holds the
+   drain margin near 0.34 V.
+
+1.4 vcmi at 1.66 V
+   Two stacked diodes ran in weak inversion and drifted about -3 mV/K. A
+   single strong-inversion NMOS diode gives 1.08 to 1.20 V over the corners.
+
+1.5 Bias core did not start
+   The first start-up device drove vbp, but vbpc rests at vdd and blocks every
+   PMOS cascode. The start-up device now charges vbnc from vdd.
+
+1.6 Beta of 0.85
+   An input pair of 0.5 um length added 0.33 pF to each OTA input. The pair
+   never holds more than 2.6 V, so it uses 0.4 um, which gives beta near 0.89.
+
+1.7 Hold noise above the plan
+   The measured gamma is 1.04 and r is 2.4, against 0.8 and 2.2 in the plan,
+   so the hold term is 130 uV instead of 116 uV at 125 C. The total meets the
+   200 uV limit, and no fix inside the output headroom budget was found.
+
+2 Switching rail
+================
+
+2.1 Drop of 0.184 V at rest and 8 mV/uA of load regulation
+   The error amplifier's pair (4u/2u) ran in strong inversion with a gain
+   near 1.4. A 20u/1u pair in weak inversion on an 11 uA tail, with a
+   200 kohm load and a pass device five times the mirror, gives 0.7 mV/uA.
+
+2.2 Ripple of 290 mV
+   About 7 pC is drawn from vddl at each clock edge, against a 22 pF
+   reservoir. The reservoir is now 211 pF of NMOS gate.
+
+3 Clock generator
+=================
+
+3.1 Delay inverters overshooting by 0.8 V
+   Long-channel (2 um) delay inverters gave slow, overshooting edges that put
+   4.16 V gate-source on the next stage at fast_hot. Delays now come from
+   normal inverters loaded with cap_cmim.
+
+3.2 Input inverter at 3.608 V gate-drain
+   An inverter driven directly by clk (at vdd) saw vdd plus the coupled
+   undershoot of its output at fast_hot. clk now enters through an NMOS pass
+   device with its gate on vddl and a weak keeper.
+
+3.3 Phase gaps too short
+   p1e led p1 by 0.32 ns and p2 followed p1 by 0.87 ns at tt. Loaded delay
+   stages in both paths give 1.2 ns and 3.9 ns.
+
+4 Bootstrapped switch
+=====================
+
+4.1 Bottom plate at -0.65 V at the start of track
+   The plate was released while the switch gate drew charge from it, which
+   put 3.7 V gate-source on XMON. p1b now trails p1 by 2 ns on both edges, a
+   clamp on p1b holds the plate, and a weak XMON turns XMTOP on gradually.
+
+4.2 Discharge cascode at 3.54 V drain-source, then the switch left on at p2
+   A current-limited discharge left the switch gate at 0.85 V above its
+   source when p2 rose at fast_hot. The plate is now pulled down with a
+   limited current first, the discharge opens only when p1b is high and p1
+   is low, XMKEEP is weaker, XMOFF wider, and p2 waits 1.6 ns after p1b.
+
+4.3 XMDROP at 4.03 V drain-source
+   The bottom plate fell faster than the gate could follow through a 3 kohm
+   XMTOP. The plate pull is slower and XMTOP is 1 kohm.
+
+5 Benches and measurements
+==========================
+
+5.1 .noise stopped with "Too many iterations without convergence"
+   ngspice refuses a noise input source that has no AC value, and reports
+   the refusal with that message. The noise bench now names a reference
+   source with an AC value on a noiseless dummy load.
+
+5.2 Operating points of mismatch samples did not converge
+   The trim bench's transient start failed at some mismatch draws, with
+   source stepping exhausted at the iref node. Every simulation now runs with
+   rshunt of 1 Tohm, which acts over seconds on picofarad nodes.
+
+5.3 Trim search moving away from zero
+   Codes above 32 inject into foldp, which raises outp - outn, so the held
+   offset rises with the code. The search runs with that slope sign.
+
+5.4 p1e opening after p1 was not seen by the function bench
+   With p1e driven from the late p1 chain, the held error at tt moved from
+   0.486 mV to 0.500 mV, because without mismatch the bottom-plate charge
+   injection is the same on both sides. The planted fault aimed at the
+   function bench is the crossed flip switches instead.
