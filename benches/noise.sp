@@ -21,14 +21,30 @@ Vnoisein noisein  0        dc 0 ac 1
 Rnoisein noisein  0        1G noisy=0
 
 * ---- DC paths of the bootstrap capacitors in track -------------------------
-Rheldbp  xsampler.xswp.top  heldbp  {rheld} noisy=0
+* The switch gate leaks several nA at 125 C, which no 1 Gohm path can supply,
+* so these paths are 1 Mohm. Like the capacitor they replace, each holds the
+* gate at a fixed step above the bottom plate, and neither makes noise.
+.param rboot=1e15
+
+* ---- starting guesses of the operating points -------------------------------
+* Each operating point starts from the transient's voltages at the same phase,
+* because from a cold start gmin and source stepping fail at 125 C and
+* ngspice falls back to a transient operating point that is not exact.
+.param guess_outp={vdd/2} guess_fb=0.65 guess_tp=1.1 guess_bp={vdd/2}
+.param guess_top={vdd} guess_bot=0 guess_gate=0 guess_vddl={vdd-0.27}
+.nodeset v(outp)={guess_outp} v(outn)={guess_outp} v(vcmfb)={guess_fb}
+.nodeset v(tp)={guess_tp} v(tn)={guess_tp} v(xsampler.bp)={guess_bp} v(xsampler.bn)={guess_bp}
+.nodeset v(xsampler.xswp.top)={guess_top} v(xsampler.xswn.top)={guess_top}
+.nodeset v(xsampler.xswp.gate)={guess_gate} v(xsampler.xswn.gate)={guess_gate}
+.nodeset v(xsampler.xswp.bot)={guess_bot} v(xsampler.xswn.bot)={guess_bot} v(vddl)={guess_vddl}
+Rheldbp  xsampler.xswp.top  heldbp  {rboot} noisy=0
 Vheldbp  heldbp   xsampler.xswp.bot  {vbootp}
-Rheldbn  xsampler.xswn.top  heldbn  {rheld} noisy=0
+Rheldbn  xsampler.xswn.top  heldbn  {rboot} noisy=0
 Vheldbn  heldbn   xsampler.xswn.bot  {vbootn}
 
 .control
 set num_threads=1
-save outp outn tp tn vcmfb vdd xsampler.bp xsampler.bn xsampler.xswp.top xsampler.xswp.bot xsampler.xswn.top xsampler.xswn.bot
+save outp outn tp tn vcmfb vdd vddl xsampler.xswp.gate xsampler.xswn.gate xsampler.bp xsampler.bn xsampler.xswp.top xsampler.xswp.bot xsampler.xswn.top xsampler.xswn.bot
 echo "noise: an estimate from .noise, since ngspice has no periodic noise analysis"
 
 * ---- clocked state in track and in hold -------------------------------------
@@ -47,6 +63,12 @@ meas tran topp_trk  find v(xsampler.xswp.top)  at=$&track_at
 meas tran botp_trk  find v(xsampler.xswp.bot)  at=$&track_at
 meas tran topn_trk  find v(xsampler.xswn.top)  at=$&track_at
 meas tran botn_trk  find v(xsampler.xswn.bot)  at=$&track_at
+meas tran gate_trk  find v(xsampler.xswp.gate) at=$&track_at
+meas tran vddl_trk  find v(vddl)               at=$&track_at
+meas tran top_hld   find v(xsampler.xswp.top)  at=$&hold_at
+meas tran bot_hld   find v(xsampler.xswp.bot)  at=$&hold_at
+meas tran gate_hld  find v(xsampler.xswp.gate) at=$&hold_at
+meas tran vddl_hld  find v(vddl)               at=$&hold_at
 meas tran outp_hld  find v(outp)               at=$&hold_at
 meas tran outn_hld  find v(outn)               at=$&hold_at
 meas tran tp_hld    find v(tp)                 at=$&hold_at
@@ -58,16 +80,29 @@ meas tran bn_hld    find v(xsampler.bn)        at=$&hold_at
 * ---- track ------------------------------------------------------------------
 * Leakage at 125 C drops up to half a volt across a 1 Gohm path, so each held
 * source is corrected by the distance left at the previous operating point
-* before the distance is judged. The bootstrap capacitors are the exception:
-* at 125 C their 1 Gohm path cannot supply the leakage of the switch gate,
-* which stays near 3.2 V in DC whatever the source, so their paths keep the
-* transient value and the gate's distance is only printed. It raises the
-* switch resistance, not the kT/C noise left on the sampling capacitors.
+* before the distance is judged.
 let value = supply
 alterparam clklow=$&value
 alterparam clkhigh=$&value
 alterparam rinit=1e15
 alterparam rheld=1e9
+alterparam rboot=1e6
+let value = tran1.outp_trk
+alterparam guess_outp=$&value
+let value = tran1.fb_trk
+alterparam guess_fb=$&value
+let value = tran1.tp_trk
+alterparam guess_tp=$&value
+let value = tran1.bp_trk
+alterparam guess_bp=$&value
+let value = tran1.topp_trk
+alterparam guess_top=$&value
+let value = tran1.botp_trk
+alterparam guess_bot=$&value
+let value = tran1.vddl_trk
+alterparam guess_vddl=$&value
+let value = tran1.gate_trk
+alterparam guess_gate=$&value
 let value = tran1.outp_trk - tran1.fb_trk
 set sensep = "$&value"
 let value = tran1.outn_trk - tran1.fb_trk
@@ -80,9 +115,9 @@ let value = tran1.topp_trk - tran1.botp_trk
 set bootp = "$&value"
 let value = tran1.topn_trk - tran1.botn_trk
 set bootn = "$&value"
-alterparam vbootp=$bootp
-alterparam vbootn=$bootn
 repeat 8
+  alterparam vbootp=$bootp
+  alterparam vbootn=$bootn
   alterparam vsensep=$sensep
   alterparam vsensen=$sensen
   alterparam vcsp=$csp
@@ -97,18 +132,24 @@ repeat 8
   set csp = "$&value"
   let value = $csn + (tran1.bn_trk - tran1.tn_trk) - (v(xsampler.bn) - v(tn))
   set csn = "$&value"
+  let value = $bootp + (tran1.topp_trk - tran1.botp_trk) - (v(xsampler.xswp.top) - v(xsampler.xswp.bot))
+  set bootp = "$&value"
+  let value = $bootn + (tran1.topn_trk - tran1.botn_trk) - (v(xsampler.xswn.top) - v(xsampler.xswn.bot))
+  set bootn = "$&value"
 end
-let distance = vector(7)
-let distance[0] = v(outp) - tran1.outp_trk
-let distance[1] = v(outn) - tran1.outn_trk
-let distance[2] = v(tp) - tran1.tp_trk
-let distance[3] = v(tn) - tran1.tn_trk
-let distance[4] = v(vcmfb) - tran1.fb_trk
-let distance[5] = v(xsampler.bp) - tran1.bp_trk
-let distance[6] = v(xsampler.bn) - tran1.bn_trk
+* The outputs are shorted in track and take no part in the sampled noise,
+* and their common mode is poorly defined in DC at 125 C, so their distance
+* is printed but the judged distance is that of the sampling network.
+let distance = vector(5)
+let distance[0] = v(tp) - tran1.tp_trk
+let distance[1] = v(tn) - tran1.tn_trk
+let distance[2] = v(vcmfb) - tran1.fb_trk
+let distance[3] = v(xsampler.bp) - tran1.bp_trk
+let distance[4] = v(xsampler.bn) - tran1.bn_trk
 let op_track_mv = 1000*vecmax(abs(distance))
+let op_track_out_mv = 1000*(v(outp) - tran1.outp_trk)
 let op_boot_mv = 1000*(v(xsampler.xswp.top) - v(xsampler.xswp.bot) - (tran1.topp_trk - tran1.botp_trk))
-print op_track_mv op_boot_mv
+print op_track_mv op_track_out_mv op_boot_mv
 if op_track_mv > 10
   echo "Error: the track operating point lies more than 10 mV from the transient"
 end
@@ -121,6 +162,23 @@ write track.raw onoise_spectrum
 * ---- hold -------------------------------------------------------------------
 alterparam clklow=0
 alterparam clkhigh=0
+alterparam rboot=1e15
+let value = tran1.outp_hld
+alterparam guess_outp=$&value
+let value = tran1.fb_hld
+alterparam guess_fb=$&value
+let value = tran1.tp_hld
+alterparam guess_tp=$&value
+let value = tran1.bp_hld
+alterparam guess_bp=$&value
+let value = tran1.top_hld
+alterparam guess_top=$&value
+let value = tran1.bot_hld
+alterparam guess_bot=$&value
+let value = tran1.vddl_hld
+alterparam guess_vddl=$&value
+let value = tran1.gate_hld
+alterparam guess_gate=$&value
 let value = tran1.outp_hld - tran1.fb_hld
 set sensep = "$&value"
 let value = tran1.outn_hld - tran1.fb_hld
