@@ -4,7 +4,8 @@
 
 CONFIG  := signoff/fujeta.toml
 PYTHON  ?= python3
-BENCHES := function settle stability noise stress startup sfdr power
+BENCHES := function settle stability noise stress startup sfdr power rail trim
+SIMRUN  := build/signoff/fujeta.sim.$(subst $(eval) ,+,$(BENCHES))
 
 .PHONY: all typical test unit signoff pending trim-codes clean
 
@@ -13,7 +14,7 @@ all: typical
 # ---- macro at typical --------------------------------------------------------
 typical:
 	signoff sim $(CONFIG) $(BENCHES) --corner tt
-	@cat build/signoff/*.sim.*/spec/table.md 2>/dev/null | tail -n +1
+	cat $(SIMRUN)/spec/table.md
 
 # ---- tests -------------------------------------------------------------------
 test: unit signoff

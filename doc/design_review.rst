@@ -33,8 +33,9 @@ cover is not built yet says so, and its part stands in ``signoff/pending``.
      - The stability and noise benches first run a transient, then give each
        charge-held capacitor 1 Gohm (noiseless) in series with a bench source
        at the voltage it holds, and fail when the operating point lies more
-       than 10 mV from the transient. Transients start in hold from the
-       settled common mode.
+       than 10 mV from the transient. The bootstrap capacitors get 1 Mohm,
+       because their gate leaks several nA at 125 C. Transients start in
+       hold from the settled common mode.
      - ``op_error_mv``, ``op_track_mv`` and ``op_hold_mv`` printed by the
        stability and noise benches at every corner.
    * - DR2
@@ -98,3 +99,27 @@ cover is not built yet says so, and its part stands in ``signoff/pending``.
      - The startup bench applies +1.5 V differential and reports the first
        sample after which every later sample stays within 5 mV.
      - The startup bench at every corner.
+
+2 Changes to the plan
+=====================
+
+Two changes were made to the plan while the blocks were built, and each was
+checked against the cases above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Reason
+     - Covered by
+   * - trim_dac gains a vddl port, and its decoder runs on vddl behind one
+       NMOS pass device a pin.
+     - A static decoder on vdd holds exactly 3.6 V at fast_hot, and coupled
+       millivolts took one device over the limit.
+     - The stress bench at every corner, and the trim DAC code test.
+   * - The sampling capacitors and their switches form the subcircuit
+       sampler inside fujeta.
+     - The stability bench must open the loop at the OTA outputs, which is
+       only possible when the OTA is a separate instance beside the rest.
+     - The stability bench, which connects the same instances as fujeta.

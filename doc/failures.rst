@@ -94,6 +94,19 @@ corner named.
    The bottom plate fell faster than the gate could follow through a 3 kohm
    XMTOP. The plate pull is slower and XMTOP is 1 kohm.
 
+4.4 XMDROP at 3.62 V gate-drain at fast_hot
+   At every start of track the p1 edge, coupled through XMOFFE and XMON,
+   lifted ctl 0.32 V above vddl while the switch gate was still low. A
+   38 fF capacitor on ctl then pulled the bottom plate to -0.5 V when XMON
+   discharged it, which put 3.83 V gate-source on XMON. A 10 fF capacitor
+   leaves 3.594 V at fast_hot (stress bench).
+
+4.5 Trim decoder at 3.6009 V
+   The static decoder ran on vdd, so at 3.6 V every off device sat exactly
+   at the limit, and millivolts coupled from the DAC switches took one over
+   it. The trim pins now enter through NMOS pass devices gated by vddl, with
+   weak keepers, and the decoder runs on vddl, so trim_dac has a vddl port.
+
 5 Benches and measurements
 ==========================
 
@@ -116,3 +129,14 @@ corner named.
    0.486 mV to 0.500 mV, because without mismatch the bottom-plate charge
    injection is the same on both sides. The planted fault aimed at the
    function bench is the crossed flip switches instead.
+
+5.5 Track-state operating point of the noise bench at 125 C
+   The 1 Gohm paths could not hold the charge-held nodes, because the
+   bootstrapped gate leaks several nA at 125 C, and from a cold start the
+   operating point fell back to ngspice's transient operating point, which
+   landed in a different state on each run. The bootstrap capacitors now
+   get 1 Mohm paths, every held source is corrected by the distance left at
+   the previous operating point (eight passes), and each operating point
+   starts from the transient's node voltages. The shorted outputs, whose
+   common mode is poorly defined in DC and which take no part in the
+   sampled noise, are printed but left out of the judged distance.

@@ -1,13 +1,6 @@
 # -----------------------------------------------------------------------------
 # trim_bench.py                        production trim of one mismatch sample
 # -----------------------------------------------------------------------------
-"""Trim one mismatch sample of the macro, then hold its code over supply and
-temperature.
-
-Every reading is a transient of three clock periods from the settled start of
-the bench harness, with the input shorted at the common mode, in one ngspice
-session so that the sample keeps its mismatch draw.
-"""
 
 import os
 import re
@@ -74,6 +67,7 @@ def main(argv=None):
     (folder / "trim.sp").write_text(deck(header, netlist))
     log = open(folder / "trim.log", "w")
 
+    # One session a sample, so that alterparam and reset keep its mismatch draw.
     with SpiceSession("trim.sp", cwd=folder) as session:
         session.command("set num_threads=1")
 
