@@ -40,10 +40,17 @@ XCLN    outn     0        cap_cmim w=36.44u l=36.44u
 
 * ---- settled start ----------------------------------------------------------
 * The run starts in hold with the outputs at the common mode. The top plates
-* and vcmfb hold only charge, so 1 Gohm paths to the levels they settle at
-* (vcmi, and vbn where the CMFB balances) define the first operating point.
-* Against 2 pF and 0.5 pF they act over milliseconds, far beyond any run.
-.ic v(outp)={vdd/2} v(outn)={vdd/2}
-Rictp   xdut.tp     xdut.vcmi  1G noisy=0
-Rictn   xdut.tn     xdut.vcmi  1G noisy=0
-Ricfb   xdut.vcmfb  xdut.vbn   1G noisy=0
+* and vcmfb hold only charge, so bench switches tie them, and the outputs, to
+* the levels they settle at (vcmi, vbn where the CMFB balances, and vdd/2)
+* for the operating point, and open at 50 to 60 ns, before the first clock
+* edge. ngspice's DC homotopies fail on this macro at some corners and
+* mismatch draws, and its fallback, a pseudo-transient, ignores .ic, so a
+* .ic start left the outputs and vcmfb wherever that fallback stopped.
+Vinitc  initc    0        PWL(0 1 50n 1 60n 0)
+Vinitv  initv    0        {vdd/2}
+Sinitp  outp        initv      initc 0  swinit
+Sinitn  outn        initv      initc 0  swinit
+Sinittp xdut.tp     xdut.vcmi  initc 0  swinit
+Sinittn xdut.tn     xdut.vcmi  initc 0  swinit
+Sinitfb xdut.vcmfb  xdut.vbn   initc 0  swinit
+.model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15

@@ -10,7 +10,7 @@
 
 * ---- run controls -----------------------------------------------------------
 .param clklow=0 clkhigh={vdd} code=32
-.param rinit=1G rheld=1e15
+.param initon=1 rheld=1e15
 .param vcsp=0 vcsn=0 vsensep=0 vsensen=0 vbootp=0 vbootn=0
 .param vdm=0 vcm=0 idm=0 icm=0
 
@@ -43,10 +43,30 @@ Iprobep  0        outp     dc 0 ac {icm + idm}
 Iproben  0        outn     dc 0 ac {icm - idm}
 
 * ---- start of the transients ------------------------------------------------
-.ic v(outp)={vdd/2} v(outn)={vdd/2}
-Rinitp   tp       vcmi     {rinit} noisy=0
-Rinitn   tn       vcmi     {rinit} noisy=0
-Rinitfb  vcmfb    vbn      {rinit} noisy=0
+* As in harness.inc, bench switches tie the outputs, top plates and vcmfb to
+* their settled levels for the first operating point and open at 50 to 60 ns.
+* A bench that solves later operating points sets initon to 0 first.
+Vinitc   initc    0        PWL(0 {initon} 50n {initon} 60n 0)
+Vinitv   initv    0        {vdd/2}
+Sinitp   outp     initv    initc 0  swinit
+Sinitn   outn     initv    initc 0  swinit
+Sinittp  tp       vcmi     initc 0  swinit
+Sinittn  tn       vcmi     initc 0  swinit
+Sinitfb  vcmfb    vbn      initc 0  swinit
+.model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* ---- starting guesses of the operating points -------------------------------
+* ngspice's DC homotopies fail on this macro at some corners, and its
+* pseudo-transient fallback stops far from the DC solution of nodes held by
+* 1 Gohm. A bench that solves an operating point after its transient sets
+* these guesses from the transient's voltages at the same phase.
+.param guess_outp={vdd/2} guess_fb=0.65 guess_tp=1.1 guess_bp={vdd/2}
+.param guess_top={vdd} guess_bot=0 guess_gate=0 guess_vddl={vdd-0.27}
+.nodeset v(outp)={guess_outp} v(outn)={guess_outp} v(vcmfb)={guess_fb}
+.nodeset v(tp)={guess_tp} v(tn)={guess_tp} v(xsampler.bp)={guess_bp} v(xsampler.bn)={guess_bp}
+.nodeset v(xsampler.xswp.top)={guess_top} v(xsampler.xswn.top)={guess_top}
+.nodeset v(xsampler.xswp.gate)={guess_gate} v(xsampler.xswn.gate)={guess_gate}
+.nodeset v(xsampler.xswp.bot)={guess_bot} v(xsampler.xswn.bot)={guess_bot} v(vddl)={guess_vddl}
 
 * ---- DC paths of the charge-held nodes --------------------------------------
 * Each charge-held capacitor gets 1 Gohm in series with a bench source at the

@@ -26,17 +26,6 @@ Rnoisein noisein  0        1G noisy=0
 * gate at a fixed step above the bottom plate, and neither makes noise.
 .param rboot=1e15
 
-* ---- starting guesses of the operating points -------------------------------
-* Each operating point starts from the transient's voltages at the same phase,
-* because from a cold start gmin and source stepping fail at 125 C and
-* ngspice falls back to a transient operating point that is not exact.
-.param guess_outp={vdd/2} guess_fb=0.65 guess_tp=1.1 guess_bp={vdd/2}
-.param guess_top={vdd} guess_bot=0 guess_gate=0 guess_vddl={vdd-0.27}
-.nodeset v(outp)={guess_outp} v(outn)={guess_outp} v(vcmfb)={guess_fb}
-.nodeset v(tp)={guess_tp} v(tn)={guess_tp} v(xsampler.bp)={guess_bp} v(xsampler.bn)={guess_bp}
-.nodeset v(xsampler.xswp.top)={guess_top} v(xsampler.xswn.top)={guess_top}
-.nodeset v(xsampler.xswp.gate)={guess_gate} v(xsampler.xswn.gate)={guess_gate}
-.nodeset v(xsampler.xswp.bot)={guess_bot} v(xsampler.xswn.bot)={guess_bot} v(vddl)={guess_vddl}
 Rheldbp  xsampler.xswp.top  heldbp  {rboot} noisy=0
 Vheldbp  heldbp   xsampler.xswp.bot  {vbootp}
 Rheldbn  xsampler.xswn.top  heldbn  {rboot} noisy=0
@@ -84,7 +73,7 @@ meas tran bn_hld    find v(xsampler.bn)        at=$&hold_at
 let value = supply
 alterparam clklow=$&value
 alterparam clkhigh=$&value
-alterparam rinit=1e15
+alterparam initon=0
 alterparam rheld=1e9
 alterparam rboot=1e6
 let value = tran1.outp_trk

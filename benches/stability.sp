@@ -10,7 +10,7 @@
 
 .control
 set num_threads=1
-save outp outn tp tn vcmfb xsampler.bp xsampler.bn
+save outp outn tp tn vcmfb vddl xsampler.bp xsampler.bn xsampler.xswp.top xsampler.xswp.bot xsampler.xswp.gate
 
 * ---- clocked state --------------------------------------------------------
 tran 1n 6.05u
@@ -22,14 +22,35 @@ meas tran tn_run    find v(tn)           at=$&at
 meas tran fb_run    find v(vcmfb)        at=$&at
 meas tran bp_run    find v(xsampler.bp)  at=$&at
 meas tran bn_run    find v(xsampler.bn)  at=$&at
+meas tran top_run   find v(xsampler.xswp.top)   at=$&at
+meas tran bot_run   find v(xsampler.xswp.bot)   at=$&at
+meas tran gate_run  find v(xsampler.xswp.gate)  at=$&at
+meas tran vddl_run  find v(vddl)                at=$&at
 let csp = tran1.bp_run - tran1.tp_run
 let csn = tran1.bn_run - tran1.tn_run
 let sensep = tran1.outp_run - tran1.fb_run
 let sensen = tran1.outn_run - tran1.fb_run
 
 * ---- hold operating point from the held charges ----------------------------
+* Newton starts from the transient's voltages (the guesses of loop.inc).
+let value = tran1.outp_run
+alterparam guess_outp=$&value
+let value = tran1.fb_run
+alterparam guess_fb=$&value
+let value = tran1.tp_run
+alterparam guess_tp=$&value
+let value = tran1.bp_run
+alterparam guess_bp=$&value
+let value = tran1.top_run
+alterparam guess_top=$&value
+let value = tran1.bot_run
+alterparam guess_bot=$&value
+let value = tran1.gate_run
+alterparam guess_gate=$&value
+let value = tran1.vddl_run
+alterparam guess_vddl=$&value
 alterparam clkhigh=0
-alterparam rinit=1e15
+alterparam initon=0
 alterparam rheld=1e9
 alterparam vcsp=$&csp
 alterparam vcsn=$&csn

@@ -114,7 +114,7 @@ checked against the cases above.
      - Reason
      - Covered by
    * - trim_dac gains a vddl port, and its decoder runs on vddl behind one
-       NMOS pass device a pin.
+       rhigh divider to 0.85 of the pin, a pin (up to 5 uA from a high pin).
      - A static decoder on vdd holds exactly 3.6 V at fast_hot, and coupled
        millivolts took one device over the limit.
      - The stress bench at every corner, and the trim DAC code test.

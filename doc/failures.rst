@@ -104,8 +104,23 @@ corner named.
 4.5 Trim decoder at 3.6009 V
    The static decoder ran on vdd, so at 3.6 V every off device sat exactly
    at the limit, and millivolts coupled from the DAC switches took one over
-   it. The trim pins now enter through NMOS pass devices gated by vddl, with
-   weak keepers, and the decoder runs on vddl, so trim_dac has a vddl port.
+   it. The decoder now runs on vddl, so trim_dac has a vddl port, and the
+   pins enter at a level below vddl (4.6 gives the present input stage).
+
+4.6 Trim inputs made the macro's operating point fail to converge
+   The first vddl input stage, an NMOS pass device gated by vddl with a weak
+   keeper, made each input a latch on the regulated rail. In the full-scale
+   run of the sign-off configuration, gmin and source stepping then failed at
+   slow_cold (sfdr, stability) and at one trim mismatch draw at tt, and
+   ngspice's fallback left the outputs 335 mV from the common mode. A block
+   search on the hold operating point at slow_cold showed that removing
+   trim_dac, the bootstrapped switches, the bias or the OTA, or replacing
+   switch_rail by a source, each let it converge, and that gating the pass
+   devices from vdd did too. Without the keeper, with an always-on pull-up
+   in its place, or with the pass gates filtered by 200 kohm, it still
+   failed. Each pin now enters through an rhigh divider to 0.85 of the pin
+   (3.06 V at 3.6 V), which has no feedback and a defined DC path, at the
+   cost of up to 5 uA from a high pin.
 
 5 Benches and measurements
 ==========================
@@ -140,3 +155,15 @@ corner named.
    starts from the transient's node voltages. The shorted outputs, whose
    common mode is poorly defined in DC and which take no part in the
    sampled noise, are printed but left out of the judged distance.
+
+5.6 A .ic start left the outputs where ngspice's fallback stopped
+   When gmin and source stepping fail, ngspice falls back to a
+   pseudo-transient operating point, which ignores .ic and ends before nodes
+   on 1 Gohm paths settle. At tt the stability bench's transient then began
+   with the outputs at 0.03 V and vcmfb at 6.9 V, and the sfdr record at
+   slow_cold began 335 mV below the common mode and settled only at sample
+   20. harness.inc and loop.inc now tie the outputs, the top plates and
+   vcmfb to their settled levels through bench switches of 1 kohm for the
+   first operating point and open them at 50 to 60 ns, before the first
+   clock edge. The stability bench's hold operating point starts from the
+   transient's voltages, as the noise bench's does.

@@ -14,7 +14,7 @@ from fujeta.spectrum import analyse, held_samples
 
 PERIOD = 1e-6
 FIRST_READ = 1.0005e-6
-SAMPLES = 68
+SAMPLES = 76
 RECORD = 64
 SIGNAL_BIN = 29
 SETTLED_MV = 1.0

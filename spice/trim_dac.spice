@@ -42,31 +42,36 @@ XSD4   unit4  dump4  vss    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1   ; dump t
 XSDX   unitx  in5    vss    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1   ; dump to vss
 
 * ---- input level shift -----------------------------------------------------
-* The pins swing to vdd. Each enters through an NMOS pass device gated by vddl
-* and is restored to vddl by a weak keeper, so that no decoder gate holds the
-* full supply, which at 3.6 V sits exactly at the device limit.
-XMI0   trim0  vddl   in0    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1   ; passes up to vddl - Vt
-XKP0   in0    inb0   vddl   vddl   sg13_hv_pmos  w=0.5u  l=2u    ng=1   ; weak keeper, yields to the pass device
+* The pins swing to vdd. Each enters through an rhigh divider to 0.85 of the
+* pin, 3.06 V at 3.6 V, so that no decoder gate holds the full supply, which
+* at 3.6 V sits exactly at the device limit. At 3.0 V a high pin gives
+* 2.55 V, within a threshold of vddl, so the decoder draws no static current.
+* A high pin feeds up to 5 uA (fast rhigh at 125 C). An NMOS pass device gated
+* by vddl with a keeper did the same without pin current, but made each input
+* a latch on the regulated rail, and the macro's operating point then failed
+* to converge at some corners and mismatch draws.
+XRT0   trim0  in0    vss    rhigh w=0.5u  l=56u                 ; 176 kohm, top of the 0.85 divider
+XRB0   in0    vss    vss    rhigh w=0.5u  l=317u                ; 1 Mohm, same width so the ratio tracks
 XIP0   inb0   in0    vddl   vddl   sg13_hv_pmos  w=1u    l=0.5u  ng=1   ; static logic on vddl, minimum size
 XIN0   inb0   in0    vss    vss    sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
-XMI1   trim1  vddl   in1    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1
-XKP1   in1    inb1   vddl   vddl   sg13_hv_pmos  w=0.5u  l=2u    ng=1
+XRT1   trim1  in1    vss    rhigh w=0.5u  l=56u
+XRB1   in1    vss    vss    rhigh w=0.5u  l=317u
 XIP1   inb1   in1    vddl   vddl   sg13_hv_pmos  w=1u    l=0.5u  ng=1
 XIN1   inb1   in1    vss    vss    sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
-XMI2   trim2  vddl   in2    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1
-XKP2   in2    inb2   vddl   vddl   sg13_hv_pmos  w=0.5u  l=2u    ng=1
+XRT2   trim2  in2    vss    rhigh w=0.5u  l=56u
+XRB2   in2    vss    vss    rhigh w=0.5u  l=317u
 XIP2   inb2   in2    vddl   vddl   sg13_hv_pmos  w=1u    l=0.5u  ng=1
 XIN2   inb2   in2    vss    vss    sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
-XMI3   trim3  vddl   in3    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1
-XKP3   in3    inb3   vddl   vddl   sg13_hv_pmos  w=0.5u  l=2u    ng=1
+XRT3   trim3  in3    vss    rhigh w=0.5u  l=56u
+XRB3   in3    vss    vss    rhigh w=0.5u  l=317u
 XIP3   inb3   in3    vddl   vddl   sg13_hv_pmos  w=1u    l=0.5u  ng=1
 XIN3   inb3   in3    vss    vss    sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
-XMI4   trim4  vddl   in4    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1
-XKP4   in4    inb4   vddl   vddl   sg13_hv_pmos  w=0.5u  l=2u    ng=1
+XRT4   trim4  in4    vss    rhigh w=0.5u  l=56u
+XRB4   in4    vss    vss    rhigh w=0.5u  l=317u
 XIP4   inb4   in4    vddl   vddl   sg13_hv_pmos  w=1u    l=0.5u  ng=1
 XIN4   inb4   in4    vss    vss    sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
-XMI5   trim5  vddl   in5    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1
-XKP5   in5    inb5   vddl   vddl   sg13_hv_pmos  w=0.5u  l=2u    ng=1
+XRT5   trim5  in5    vss    rhigh w=0.5u  l=56u
+XRB5   in5    vss    vss    rhigh w=0.5u  l=317u
 XIP5   inb5   in5    vddl   vddl   sg13_hv_pmos  w=1u    l=0.5u  ng=1
 XIN5   inb5   in5    vss    vss    sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
 

@@ -55,7 +55,7 @@ def test_record_start_after_the_last_unsettled_sample():
 
 def test_late_settling_fails(tmp_path):
     drift = np.zeros(sfdr_bench.SAMPLES)
-    drift[10] = 3.0
+    drift[sfdr_bench.SAMPLES - sfdr_bench.RECORD] = 3.0
     with pytest.raises(MeasurementError, match="common mode"):
         sfdr_bench.main([str(transient(tmp_path, drift))])
 

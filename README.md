@@ -34,7 +34,7 @@ The pins are listed below.
 | outp, outn | analog out | held output, common mode vdd/2, 2 pF load per side |
 | clk | digital in | 1 MHz, vdd levels, high tracks, the falling edge holds |
 | iref | analog in | 10 uA forced into the macro |
-| trim5..trim0 | digital in | static offset-binary trim code, vdd levels, 32 injects nothing |
+| trim5..trim0 | digital in | static offset-binary trim code, vdd levels, 32 injects nothing; about 1.2 Mohm to vss on each pin, up to 5 uA when high |
 
 Each block is one hand-written subcircuit in `spice/`. The top level
 `spice/fujeta.spice` connects them, and `spice/sampler.spice` holds the
