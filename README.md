@@ -43,11 +43,44 @@ sampling capacitors with their input, top-plate, flip and reset switches.
 ## 2 Results
 
 The figures below come from the schematic (transistors with estimated wire
-loads, no layout) in the `signoff run` recorded in section 4. The limits are
-the specification's. The noise figure is an estimate from `.noise`, because
+loads, no layout) in the run named below, whose time section 4 gives. The
+limits are the specification's. The noise figure is an estimate from `.noise`, because
 ngspice has no periodic noise analysis.
 
-RESULTS_TABLE
+Run: `signoff run signoff/fujeta.toml`, called by `make test` in `.ci/run`
+on a fresh clone of commit 77f694b, 2026-12-25 (the circuits and benches of
+this README's commit are the same). View: schematic. "tt" is the typical
+corner at 3.3 V and 27 C; "worst" is the worst of the four corners tt,
+slow_cold, slow_hot and fast_hot of the specification, where the row runs
+at all four.
+
+| Figure | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| held error, full-scale staircase, 8 levels | at most 5 mV | 0.473 mV | 0.591 mV (fast_hot) |
+| settling error 400 ns after the hold edge, 3.2 Vpp step | at most 0.5 mV | 0.002 mV | 0.003 mV (slow_hot) |
+| phase margin, differential hold loop | at least 60 deg | 81.7 deg | 81.0 deg (slow_cold) |
+| phase margin, common-mode loop | at least 60 deg | 87.4 deg | 87.4 deg (slow_cold) |
+| held-output noise, track plus hold, estimate from .noise at 125 C | at most 200 uV rms | 149.0 uV (track 73.3, hold 129.7) | 155.6 uV (fast_hot) |
+| device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V | 3.277 V (xswn.xmdrop, gate-drain) | 3.594 V (fast_hot) |
+| sampling switch gate to bulk (own figure, no limit) | | 5.23 V | |
+| start-up, 90 % supply to the first sample that stays within 5 mV | at most 20 us | 1.0005 us | 1.0005 us (all four) |
+| SFDR, 64-sample coherent record, 3.0 Vpp at 29/64 MHz | at least 66 dB (stretch 72) | 104.8 dB | 99.6 dB (slow_hot) |
+| average supply current at 1 MS/s | at most 0.8 mA | 0.352 mA | tt only |
+| offset after the trim search, 20 mismatch samples | at most 0.6 mV | 0.011 to 0.389 mV | tt only |
+| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | 0.114 to 1.994 mV | tt only |
+| trim code distance from the nearer end | at least 1 | 24 to 31 codes | tt only |
+| offset before trim, 20 mismatch samples | | -5.86 to +3.81 mV | |
+| trim step at the held output | | 0.837 to 0.873 mV | |
+| vdd - vddl, clock stopped 3 us, then running (own rows) | 0.2 to 0.35 V | 0.266 to 0.287 V | 0.236 V (slow_hot) to 0.308 V (fast_hot) |
+| model against transistors | at most 1 mV | not built yet (pending) | |
+
+Each trim sample took 10 readings of three clock periods (30 us of
+simulated time): the six bit readings of the search and the four held
+conditions. The search's seventh reading, on the neighbouring code, is taken
+only where that code was not read already, which happens only when the
+search ends at code 0; no sample of this run did. The row `model_agreement`
+is the only failing row; it stands in `signoff/pending`, so the verdict is
+SIGNOFF OPEN.
 
 ## 3 Set-up and test
 
@@ -71,4 +104,8 @@ results table. `.ci/run` installs what it uses and calls `make test`.
 
 ## 4 CI run time
 
-CI_TIME
+The CI run named in section 2 (`.ci/run` in a fresh clone beside a copy of
+the shared folder, an empty HOME, 8 cores) took about 22 minutes from start
+to end. Its test command, `make test`, took 1309 s, of which `signoff run`
+spent 1235 s on the rows and 69 s on the planted faults. The target is 30
+minutes on 8 cores.
