@@ -8,7 +8,11 @@ Fujeta failure log
 
 Each design failure met while building the macro is kept here with its cause
 and fix, newest last within each block. Figures are from schematic runs at the
-corner named.
+corner named: the benches of the sign-off configuration run one at a time
+with `signoff sim`, or a single block or deck in ngspice, while the failure
+was found and mended, and the full `signoff run` where an entry says so. The
+figures of the present design are in the README's results table, with the
+run that made them.
 
 1 OTA and bias
 ==============
@@ -108,9 +112,8 @@ corner named.
    pins enter at a level below vddl (4.6 gives the present input stage).
 
 4.6 Trim inputs made the macro's operating point fail to converge
-   The first vddl input stage, an NMOS pass device gated by vddl with a weak
-   keeper, made each input a latch on the regulated rail. In the full-scale
-   run of the sign-off configuration, gmin and source stepping then failed at
+   With the first vddl input stage, an NMOS pass device gated by vddl with a
+   weak keeper, gmin and source stepping failed in a full `signoff run` at
    slow_cold (sfdr, stability) and at one trim mismatch draw at tt, and
    ngspice's fallback left the outputs 335 mV from the common mode. A block
    search on the hold operating point at slow_cold showed that removing
@@ -118,9 +121,14 @@ corner named.
    switch_rail by a source, each let it converge, and that gating the pass
    devices from vdd did too. Without the keeper, with an always-on pull-up
    in its place, or with the pass gates filtered by 200 kohm, it still
-   failed. Each pin now enters through an rhigh divider to 0.85 of the pin
-   (3.06 V at 3.6 V), which has no feedback and a defined DC path, at the
-   cost of up to 5 uA from a high pin.
+   failed, so the pass gate on the regulated rail is the part that matters;
+   the mechanism inside ngspice's homotopies was not traced further. Each
+   pin now enters through an rhigh divider to 0.85 of the pin (3.06 V at
+   3.6 V), which has no feedback and a defined DC path, at the cost of up to
+   5 uA from a high pin. In the CI run named in the README, no bench but
+   the noise bench used the fallback; the noise bench still does for most of
+   its track passes at 125 C, and lands within 0.9 mV of the transient
+   there, inside its 10 mV check.
 
 5 Benches and measurements
 ==========================

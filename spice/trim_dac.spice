@@ -47,9 +47,9 @@ XSDX   unitx  in5    vss    vss    sg13_hv_nmos  w=1u    l=0.6u  ng=1   ; dump t
 * at 3.6 V sits exactly at the device limit. At 3.0 V a high pin gives
 * 2.55 V, within a threshold of vddl, so the decoder draws no static current.
 * A high pin feeds up to 5 uA (fast rhigh at 125 C). An NMOS pass device gated
-* by vddl with a keeper did the same without pin current, but made each input
-* a latch on the regulated rail, and the macro's operating point then failed
-* to converge at some corners and mismatch draws.
+* by vddl with a keeper did the same without pin current, but with its gate on
+* the regulated rail the macro's operating point failed to converge at some
+* corners and mismatch draws.
 XRT0   trim0  in0    vss    rhigh w=0.5u  l=56u                 ; 176 kohm, top of the 0.85 divider
 XRB0   in0    vss    vss    rhigh w=0.5u  l=317u                ; 1 Mohm, same width so the ratio tracks
 XIP0   inb0   in0    vddl   vddl   sg13_hv_pmos  w=1u    l=0.5u  ng=1   ; static logic on vddl, minimum size
