@@ -56,9 +56,9 @@ Sinitfb  vcmfb    vbn      initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * ---- starting guesses of the operating points -------------------------------
-* ngspice's DC homotopies fail on this macro at some corners, and its
-* pseudo-transient fallback stops far from the DC solution of nodes held by
-* 1 Gohm. A bench that solves an operating point after its transient sets
+* ngspice's DC homotopies can fail on this macro (the noise bench's track
+* passes at 125 C still do), and its pseudo-transient fallback stops far
+* from the DC solution of nodes held by 1 Gohm. A bench that solves an operating point after its transient sets
 * these guesses from the transient's voltages at the same phase.
 .param guess_outp={vdd/2} guess_fb=0.65 guess_tp=1.1 guess_bp={vdd/2}
 .param guess_top={vdd} guess_bot=0 guess_gate=0 guess_vddl={vdd-0.27}
