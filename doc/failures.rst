@@ -174,4 +174,7 @@ run that made them.
    vcmfb to their settled levels through bench switches of 1 kohm for the
    first operating point and open them at 50 to 60 ns, before the first
    clock edge. The stability bench's hold operating point starts from the
-   transient's voltages, as the noise bench's does.
+   transient's voltages, as the noise bench's does. From this start the
+   first sfdr sample lies up to 8 mV from the steady common mode, which the
+   CMFB removes at 0.29 a period, so the sfdr bench now runs in twelve
+   samples before its 64-sample record instead of four.
