@@ -26,11 +26,15 @@ Rinn    cm       inn      100
 Vt5     trim5    0        {vdd}
 
 * ---- macro opened at the OTA outputs ----------------------------------------
-XRAIL    vdd 0 vddl                              switch_rail
+XRAIL    vdd 0 vddl vddl                         switch_rail
 XCLOCK   vddl 0 clk p1e p1eb p1 p1b p2 p2b       clock_gen
 XBIAS    vdd 0 iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
-XOTA     vdd 0 tn tp ap an foldp foldn vcmfb vbp vbpc vbn vbnc  ota
-XTRIM    vdd vddl 0 foldp foldn vbp vbpc 0 0 0 0 0 trim5  trim_dac
+XOTA     vdd 0 tn tp ap an vcmfb vbp vbpc vbn vbnc
++        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
++        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
+XTRIM    vddl 0 0 0 0 0 0 trim5
++        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
++        dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
 XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
 XSAMPLER vddl vdd 0 inp inn outp outn tp tn vcmi p1e p1 p1b p2 p2b  sampler
 XCLP     outp     0        cap_cmim w=36.44u l=36.44u

@@ -2,15 +2,17 @@
 * switch_rail.spice                  low-drop rail for the switch drivers
 * ----------------------------------------------------------------------------
 
-.subckt switch_rail vdd vss vddl
+.subckt switch_rail vdd vss vddl sense
 
 * ---- dividers --------------------------------------------------------------
 * vddl regulates to 22/24 of vdd, a drop of 0.25 V at 3.0 V and 0.30 V at 3.6 V.
+* The divider top is the port sense, joined to vddl at the level above, so
+* the loop can be opened there.
 * The feedback divider also sets the 15 uA bleed that defines the drop with the
 * clock stopped.
 XRREFT  vdd   ref   vss   rhigh w=1u   l=260u                       ; 13 units of 20 um, 5 uA
 XRREFB  ref   vss   vss   rhigh w=1u   l=220u                       ; 11 units of 20 um
-XRFBT   vddl  fb    vss   rhigh w=1u   l=74u                        ; 12 + 12 units, 15 uA bleed
+XRFBT   sense fb    vss   rhigh w=1u   l=74u                        ; 12 + 12 units, 15 uA bleed
 XRFBB   fb    vss   vss   rhigh w=1u   l=74u
 
 * ---- tail bias -------------------------------------------------------------

@@ -1,16 +1,17 @@
-* trim_codes: trim DAC output currents at codes 31, 32 and 33
+* trim_codes: trim currents into the folding nodes at codes 31, 32 and 33
 * ----------------------------------------------------------------------------
-* trim_codes.sp                    trim DAC currents around mid-scale
+* trim_codes.sp                    trim cell currents around mid-scale
 * ----------------------------------------------------------------------------
-* The folding nodes are held at their operating level by two sources, whose
-* currents are the currents that the DAC injects.
+* The caller supplies the models of its process and passives, the parameter
+* vdd and the temperature, and names them in its title line. The case prints
+* the supply and temperature that it ran at. The OTA outputs are held at vdd/2
+* and its inputs at vcmi, so the folding nodes sit at their operating level
+* and each steering switch carries the current that it injects.
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
 .include ../../spice/bias_gen.spice
-.include ../../spice/trim_dac.spice
 .include ../../spice/switch_rail.spice
+.include ../../spice/ota_core.spice
+.include ../../spice/trim_decoder.spice
 
 .param code=32
 .param bit0={code-2*floor(code/2)}
@@ -20,28 +21,47 @@
 .param bit4={floor(code/16)-2*floor(code/32)}
 .param bit5={floor(code/32)}
 
-Vdd     vdd      0        3.3
-Iref    vdd      iref     10u
+* ---- supply, bias and rail --------------------------------------------------
+Vdd     vdd      0        {vdd}
+Vref    refsup   0        {vdd}
+Iref    refsup   iref     10u
 Xbias   vdd 0 iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
-Vfoldp  foldp    0        0.35
-Vfoldn  foldn    0        0.35
-Xrail   vdd 0 vddl  switch_rail
-Xdac    vdd vddl 0 foldp foldn vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5  trim_dac
-Vt0     trim0    0        {bit0*3.3}
-Vt1     trim1    0        {bit1*3.3}
-Vt2     trim2    0        {bit2*3.3}
-Vt3     trim3    0        {bit3*3.3}
-Vt4     trim4    0        {bit4*3.3}
-Vt5     trim5    0        {bit5*3.3}
+Xrail   vdd 0 vddl vddl  switch_rail
+Btemp   temper   0        V=temper
+
+* ---- core at its operating point -------------------------------------------
+Vout    out      0        {vdd/2}
+Xcore   vdd 0 vcmi vcmi out out vbn vbp vbpc vbn vbnc
++       selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
++       dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
+Xdec    vddl 0 trim0 trim1 trim2 trim3 trim4 trim5
++       selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
++       dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
+
+* ---- trim pins ---------------------------------------------------------------
+Vt0     trim0    0        {bit0*vdd}
+Vt1     trim1    0        {bit1*vdd}
+Vt2     trim2    0        {bit2*vdd}
+Vt3     trim3    0        {bit3*vdd}
+Vt4     trim4    0        {bit4*vdd}
+Vt5     trim5    0        {bit5*vdd}
 
 .control
 set num_threads=1
+op
+let supply = v(vdd)
+let temperature = v(temper)
+echo "corner supply $&supply temp $&temperature"
 foreach code 31 32 33
   alterparam code=$code
   reset
   op
-  let into_p = i(vfoldp)
-  let into_n = i(vfoldn)
+  let into_p = abs(@n.xcore.xsp0.nsg13_hv_nmos[ids]) + abs(@n.xcore.xsp1.nsg13_hv_nmos[ids])
+  let into_p = into_p + abs(@n.xcore.xsp2.nsg13_hv_nmos[ids]) + abs(@n.xcore.xsp3.nsg13_hv_nmos[ids])
+  let into_p = into_p + abs(@n.xcore.xsp4.nsg13_hv_nmos[ids])
+  let into_n = abs(@n.xcore.xsn0.nsg13_hv_nmos[ids]) + abs(@n.xcore.xsn1.nsg13_hv_nmos[ids])
+  let into_n = into_n + abs(@n.xcore.xsn2.nsg13_hv_nmos[ids]) + abs(@n.xcore.xsn3.nsg13_hv_nmos[ids])
+  let into_n = into_n + abs(@n.xcore.xsn4.nsg13_hv_nmos[ids]) + abs(@n.xcore.xsnx.nsg13_hv_nmos[ids])
   echo "code $code foldp $&into_p foldn $&into_n"
 end
 .endc
