@@ -35,6 +35,7 @@ def currents(tmp_path_factory):
     assert done.returncode == 0 and sorted(found) == [31, 32, 33], done.stdout[-2000:] + done.stderr[-2000:]
     corner = CORNER.findall(done.stdout)
     assert len(corner) == 1 and tuple(map(float, corner[0])) == pytest.approx((3.3, 27.0)), done.stdout[-2000:]
+    assert "title * trim_codes at tt, passives typical" in done.stdout.lower(), done.stdout[-2000:]
     return found
 
 

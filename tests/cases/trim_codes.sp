@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 * The caller supplies the models of its process and passives, the parameter
 * vdd and the temperature, and names them in its title line. The case prints
-* the supply and temperature that it ran at. The OTA outputs are held at vdd/2
+* that title and the supply and temperature that it ran at. The OTA outputs are held at vdd/2
 * and its inputs at vcmi, so the folding nodes sit at their operating level
 * and each steering switch carries the current that it injects.
 
@@ -51,6 +51,7 @@ set num_threads=1
 op
 let supply = v(vdd)
 let temperature = v(temper)
+echo "title $curplottitle"
 echo "corner supply $&supply temp $&temperature"
 foreach code 31 32 33
   alterparam code=$code
@@ -63,6 +64,16 @@ foreach code 31 32 33
   let into_n = into_n + abs(@n.xcore.xsn2.nsg13_hv_nmos[ids]) + abs(@n.xcore.xsn3.nsg13_hv_nmos[ids])
   let into_n = into_n + abs(@n.xcore.xsn4.nsg13_hv_nmos[ids]) + abs(@n.xcore.xsnx.nsg13_hv_nmos[ids])
   echo "code $code foldp $&into_p foldn $&into_n"
+  set p$code = $&into_p
+  set n$code = $&into_n
 end
+
+* ---- figures -----------------------------------------------------------------
+let unit_p = $p33 * 1e6
+let unit_n = $n31 * 1e6
+let leak = max(abs($p32), abs($n32)) * 1e9
+echo "unit_foldp_ua = $&unit_p"
+echo "unit_foldn_ua = $&unit_n"
+echo "mid_leak_na = $&leak"
 .endc
 .end

@@ -1,0 +1,198 @@
+# -----------------------------------------------------------------------------
+# crossings.py                         crossing-corner table for the datasheet
+# -----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from fujeta import MeasurementError
+
+# ---- blocks and their shortest benches ----------------------------------------
+
+BLOCKS = (
+    ("ota_core",         "stability",  "pm_dm_deg"),
+    ("cmfb",             "stability",  "pm_cm_deg"),
+    ("trim_decoder",     "trim_codes", "unit_foldp_ua"),
+    ("trim_decoder",     "trim_codes", "unit_foldn_ua"),
+    ("trim_decoder",     "trim_codes", "mid_leak_na"),
+    ("bootstrap_switch", "stress",     "max_v"),
+    ("bias_gen",         "startup",    "time_us"),
+    ("switch_rail",      "rail",       "drop_min_v"),
+    ("switch_rail",      "rail",       "drop_max_v"),
+    ("switch_rail",      "rail",       "ring_mv"),
+    ("switch_rail",      "rail_loop",  "pm_stopped_deg"),
+    ("switch_rail",      "rail_loop",  "pm_running_deg"),
+    ("clock_gen",        "settle",     "error_mv"),
+    ("whole macro",      "function",   "held_error_mv"),
+)
+
+# The trim-code case has no row. It is held to the bounds of its unit test.
+CASE_LIMITS = {
+    "trim_codes.unit_foldp_ua": (0.5, 0.8),
+    "trim_codes.unit_foldn_ua": (0.5, 0.8),
+    "trim_codes.mid_leak_na":   (None, 1.0),
+}
+
+RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
+PAIR = re.compile(r"^(\w+)=([-+0-9.eE]+|nan|inf)$")
+
+
+@dataclass(frozen=True)
+class Limit:
+    row: str
+    low: float | None
+    high: float | None
+
+    def met(self, value):
+        return ((self.low is None or value >= self.low)
+                and (self.high is None or value <= self.high))
+
+    def text(self):
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}"
+        return f"at least {self.low:g}" if self.low is not None else f"at most {self.high:g}"
+
+
+# ---- inputs -------------------------------------------------------------------
+
+def read_results(text):
+    """Figures and failures from the lines that `signoff sim` prints per run."""
+    figures, failures = {}, {}
+    for line in text.splitlines():
+        found = RESULT.match(line.strip())
+        if not found:
+            continue
+        bench, corner, rest = found.groups()
+        items = [item.strip() for item in rest.split(", ")]
+        pairs = [PAIR.match(item) for item in items]
+        if all(pairs):
+            for pair in pairs:
+                figures[(bench, pair[1], corner)] = float(pair[2])
+        else:
+            failures[(bench, corner)] = rest
+    return figures, failures
+
+
+def read_limits(paths):
+    """Row limits by figure, from the configuration and the files it includes."""
+    limits = {}
+    pending = [Path(path) for path in paths]
+    while pending:
+        path = pending.pop()
+        config = tomllib.loads(path.read_text())
+        if "include" in config:
+            pending.append(Path(config["include"]))
+        for row in config.get("spec", []):
+            if "samples" in row or row.get("corners") == ["tt"]:
+                continue
+            limits.setdefault(row["figure"], Limit(row["name"], row.get("min"), row.get("max")))
+    for figure, (low, high) in CASE_LIMITS.items():
+        limits.setdefault(figure, Limit("case bound", low, high))
+    return limits
+
+
+# ---- table --------------------------------------------------------------------
+
+def rows(figures, failures, limits, corners):
+    """One table line per block figure, and the misses in reading order."""
+    table, misses = [], []
+    for block, bench, name in BLOCKS:
+        figure = f"{bench}.{name}"
+        limit = limits.get(figure)
+        cells = []
+        for corner in corners:
+            value = figures.get((bench, name, corner))
+            if value is None:
+                reason = failures.get((bench, corner), "no figure printed")
+                cells.append("failed")
+                misses.append(f"{block}, {figure} at {corner}: the run gave no figure ({reason})")
+            elif limit is not None and not limit.met(value):
+                cells.append(f"**{value:.4g}**")
+                misses.append(f"{block}, {figure} at {corner}: {value:.4g} against {limit.text()}"
+                              f" ({limit.row})")
+            else:
+                cells.append(f"{value:.4g}")
+        table.append([block, bench, name, limit.text() if limit else "none"] + cells)
+    return table, misses
+
+
+def views(text):
+    """The closing lines of `signoff sim`, which name the netlists simulated."""
+    return [line.strip() for line in text.splitlines() if line.startswith("Not a sign-off.")]
+
+
+def render(table, misses, corners, run, closing):
+    header = ["Block", "Bench", "Figure", "Limit"] + corners
+    lines = [
+        ".. Generated by python3 -m fujeta.crossings from the output of make crossings.",
+        "   Edit the generator or rerun the target, not this file.",
+        "",
+        "Crossing corners",
+        "================",
+        "",
+        "1 Figures",
+        "---------",
+        "",
+        f"The table below holds every figure of {run}. A figure in bold misses its limit.",
+        "The netlists simulated were named by the run as follows.",
+        "",
+    ]
+    lines += [f"- {line}" for line in closing]
+    lines += [
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+    ]
+    for line in [header] + table:
+        lines.append(f"   * - {line[0]}")
+        lines += [f"     - {cell}" for cell in line[1:]]
+    lines += ["", "2 Misses", "--------", ""]
+    if misses:
+        lines.append("The run missed the following figures.")
+        lines.append("")
+        lines += [f"- {miss}" for miss in misses]
+    else:
+        lines.append("The run missed no figure.")
+    return "\n".join(lines) + "\n"
+
+
+# ---- command line -------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fujeta.crossings")
+    parser.add_argument("logs", nargs="+", type=Path, help="output of signoff sim")
+    parser.add_argument("--config", required=True, type=Path)
+    parser.add_argument("--corners", required=True, nargs="+")
+    parser.add_argument("--run", required=True, help="words naming the run")
+    parser.add_argument("--out", required=True, type=Path)
+    options = parser.parse_args(argv)
+
+    figures, failures, closing = {}, {}, []
+    for log in options.logs:
+        if not log.is_file():
+            raise MeasurementError(f"{log}: no such log")
+        found, failed = read_results(log.read_text())
+        figures.update(found)
+        failures.update(failed)
+        closing += views(log.read_text())
+    if not figures:
+        raise MeasurementError("the logs hold no figure")
+
+    limits = read_limits([options.config])
+    table, misses = rows(figures, failures, limits, options.corners)
+    options.out.write_text(render(table, misses, options.corners, options.run, closing))
+    print(f"crossings: {len(misses)} misses written to {options.out}")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        sys.exit(2)
