@@ -3,7 +3,9 @@
 # -----------------------------------------------------------------------------
 
 CONFIG  := signoff/fujeta.toml
+CORE    := signoff/ota_core.toml
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 BENCHES := function settle stability noise stress startup sfdr power rail trim
 SIMRUN  := build/signoff/fujeta.sim.$(subst $(eval) ,+,$(BENCHES))
 
@@ -34,7 +36,7 @@ crossings:
 	  --run "make crossings at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
 
 # ---- tests -------------------------------------------------------------------
-test: unit signoff
+test: unit layout-rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -46,8 +48,33 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: pending
+# The drawn core is signed off first, because the macro's rows simulate its
+# extracted netlist.
+signoff: pending extract
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build spec
+
+# ---- layout ------------------------------------------------------------------
+# The layout script always reruns, so that a patched copy of the tree rebuilds.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-plot extract layout-rules
+
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -rd out=build/gds/ota_core.gds -r layout/ota_core.py
+
+layout-plot: layout
+	$(KLAYOUT) -rd gds=build/gds/ota_core.gds -rd png=doc/ota_core_layout.png -r layout/plot.py
+
+# Magic's netlist holds every finger as a device. The merged one simulates
+# about four times faster and is the one that the rows use.
+extract: layout
+	signoff extract $(CORE) ota_core -D core_netlist=
+	$(PYTHON) -m fujeta.merge_fingers build/extracted/ota_core.spice --out build/merged/ota_core.spice
+
+layout-rules: layout
+	$(PYTHON) -m fujeta.layout_rules build/gds/ota_core.gds --cell ota_core --not-drawn Metal5 TopMetal2

@@ -19,6 +19,8 @@ X3 vss g d vss sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.6u pre_
 X4 d h vss vss sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.6u pre_layout=0
 X5 d g vss vss sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u
 + l=1.2u pre_layout=0
+X6 vss vss vss vss sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.6u pre_layout=0
+X7 d d d vss sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.6u pre_layout=0
 Cw0 d g 2.0252e-16
 Cw1 d vss 4.7213e-16
 .ends mini
@@ -36,8 +38,8 @@ def devices(text):
 
 
 def test_fingers_on_the_same_nets_become_one_device():
-    merged, fingers, groups = merge_fingers.merge(FINGERS)
-    assert (fingers, groups) == (6, 3)
+    merged, fingers, groups, dropped = merge_fingers.merge(FINGERS)
+    assert (fingers, groups, dropped) == (8, 4, 1)
     device = devices(merged)[("d", "g", "vss", "vss", "0.6u")]
     assert device["ng"] == "4"
     assert float(device["w"]) == pytest.approx(4e-6)
@@ -55,6 +57,12 @@ def test_other_gate_or_length_stays_apart():
     found = devices(merge_fingers.merge(FINGERS)[0])
     assert found[("d", "h", "vss", "vss", "0.6u")]["ng"] == "1"
     assert found[("d", "g", "vss", "vss", "1.2u")]["ng"] == "1"
+
+
+def test_dummy_on_one_net_is_dropped_and_one_on_its_drain_kept():
+    found = devices(merge_fingers.merge(FINGERS)[0])
+    assert not any(key[:4] == ("vss",) * 4 for key in found)
+    assert found[("d", "d", "d", "vss", "0.6u")]["ng"] == "1"
 
 
 def test_wiring_capacitors_and_ports_are_kept():
