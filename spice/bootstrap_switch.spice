@@ -32,7 +32,10 @@ XMDROP  gate  ctl   bot   vss   sg13_hv_nmos w=2u   l=0.6u        ; finishes the
 
 * ---- track: connect the capacitor ------------------------------------------
 XMTOP   gate  ctl   top   top   sg13_hv_pmos w=6u   l=0.5u        ; about 1 kohm, the gate lags the falling plate by under 0.3 V
-XMON    ctl   p1    bot   vss   sg13_hv_nmos w=0.5u l=1.5u        ; weak, XMTOP turns on over about 1 ns and the clamp can hold
+* The switch gate must be charged before p1b lets go of the bottom plate, only
+* 1.5 ns after p1 at fast_hot. Gate current still flowing after that pulls the
+* plate below vss, and the plate then puts p1 - bot across XMON.
+XMON    ctl   p1    bot   vss   sg13_hv_nmos w=0.4u l=0.6u        ; short, so ctl falls well inside the p1b gap, and narrow, so p1 kicks it little
 XMOFF   offm  gate  top   top   sg13_hv_pmos w=4u   l=0.5u        ; turns XMTOP off as soon as the discharge opens 1 V across it
 XMOFFE  ctl   p1    offm  top   sg13_hv_pmos w=4u   l=0.5u        ; keeps XMOFF from fighting XMON at the start of track
 XMKEEP  ctl   gate  bot   vss   sg13_hv_nmos w=0.3u l=4u          ; holds ctl at the bottom plate against leakage, loses to XMOFF in hold

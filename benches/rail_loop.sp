@@ -1,0 +1,240 @@
+* rail_loop: switch_rail loop gain, clock stopped and clock running
+* ----------------------------------------------------------------------------
+* rail_loop.sp                     regulator loop broken at its sense port
+* ----------------------------------------------------------------------------
+* fujeta.spice joins the rail's sense port to vddl inside the macro, so the
+* blocks are connected here exactly as in fujeta.spice but with sense apart,
+* and with the supplies, clock, inputs and loads of harness.inc. A transient
+* with the clock running gives the average current that the macro draws from
+* vddl. The loop is then measured with the clock stopped low, once as it is
+* and once with that current drawn by a bench sink on vddl.
+*
+* The loop is broken by Tian's method. Neither side of the break is ideal
+* (the divider presents 200 kohm, the rail a finite output impedance), and the
+* series voltage and shunt current injections together give the loop gain
+* without assuming either. The probe sources are zero at DC, so the operating
+* point is that of the closed rail.
+
+.include ../spice/fujeta.spice
+
+* ---- run controls -----------------------------------------------------------
+.param clkhigh={vdd} sink=0 vinject=0 iinject=0
+
+* ---- supply, reference, clock and inputs ------------------------------------
+Vdd      vdd      0        {vdd}
+Vref     refsup   0        {vdd}
+Iref     refsup   iref     10u
+Vclk     clksrc   0        PULSE(0 {clkhigh} 100n 1n 1n 499n 1u)
+Rclk     clksrc   clk      100
+Vcm      cm       0        {vdd/2}
+Vhp      sigp     cm       PULSE(-0.8 0.8 0.8505u 10n 10n 990n 2u)
+Vhn      cm       sign     PULSE(-0.8 0.8 0.8505u 10n 10n 990n 2u)
+Rinp     sigp     inp      100
+Rinn     sign     inn      100
+Vt5      trim5    0        {vdd}
+
+* ---- macro with the rail opened at sense ------------------------------------
+XRAIL    vdd 0 rail sense                        switch_rail
+XCLOCK   vddl 0 clk p1e p1eb p1 p1b p2 p2b       clock_gen
+XBIAS    vdd 0 iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
+XOTA     vdd 0 tn tp outp outn vcmfb vbp vbpc vbn vbnc
++        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
++        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
+XTRIM    vddl 0 0 0 0 0 0 trim5
++        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
++        dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
+XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
+XSAMPLER vddl vdd 0 inp inn outp outn tp tn vcmi p1e p1 p1b p2 p2b  sampler
+XCLP     outp     0        cap_cmim w=36.44u l=36.44u
+XCLN     outn     0        cap_cmim w=36.44u l=36.44u
+
+* ---- load current meter and sink --------------------------------------------
+Vdraw    rail     vddl     0
+Isink    vddl     0        {sink}
+
+* ---- Tian probe -------------------------------------------------------------
+Vprobe   sense    rail     dc 0 ac {vinject}
+Iprobe   0        sense    dc 0 ac {iinject}
+
+* ---- settled start ----------------------------------------------------------
+* As in harness.inc, bench switches tie the outputs, top plates and vcmfb to
+* their settled levels for the operating point and open at 50 to 60 ns.
+Vinitc   initc    0        PWL(0 1 50n 1 60n 0)
+Vinitv   initv    0        {vdd/2}
+Sinitp   outp     initv    initc 0  swinit
+Sinitn   outn     initv    initc 0  swinit
+Sinittp  tp       vcmi     initc 0  swinit
+Sinittn  tn       vcmi     initc 0  swinit
+Sinitfb  vcmfb    vbn      initc 0  swinit
+.model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+.control
+set num_threads=1
+save vddl rail sense i(vdraw) i(vprobe)
+
+* ---- vddl current with the clock running ------------------------------------
+* The last five periods give the average. The two periods before them must
+* agree within 2 %, or the rail has not settled from the step between the
+* stopped and the running load.
+tran 1n 8.1u
+let draw = -1
+meas tran draw avg i(vdraw) from=3.1u to=8.1u
+let early = -1
+meas tran early avg i(vdraw) from=1.1u to=3.1u
+let level = -1
+meas tran level avg v(vddl) from=3.1u to=8.1u
+if draw <= 0
+  echo "Error: no average vddl current"
+  quit 1
+end
+if early <= 0
+  echo "Error: no vddl current over the second and third periods"
+  quit 1
+end
+if level <= 0
+  echo "Error: no average vddl level"
+  quit 1
+end
+if abs(early - draw) > 0.02*draw
+  echo "Error: the vddl current has not settled"
+  quit 1
+end
+let sink_running_ua = 1e6*draw
+let vddl_running_v = level
+
+* ---- loop, clock stopped ----------------------------------------------------
+alterparam clkhigh=0
+alterparam vinject=1
+reset
+ac dec 40 10 10G
+let returned = -v(rail)/v(sense)
+set voltageplot = $curplot
+alterparam vinject=0
+alterparam iinject=1
+reset
+ac dec 40 10 10G
+let into = i(vprobe)
+let current_ratio = into/(1 - into)
+let voltage_ratio = {$voltageplot}.returned
+let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+let gain = abs(loop)
+let phase = 180/pi*cph(loop)
+let dc_gain = -1
+meas ac dc_gain find gain at=10
+let unity = -1
+meas ac unity when gain=1 fall=1
+if dc_gain <= 1
+  echo "Error: no loop gain above 1 at 10 Hz, clock stopped"
+  quit 1
+end
+if unity <= 0
+  echo "Error: the loop gain never falls through 1, clock stopped"
+  quit 1
+end
+let phase_unity = 1e3
+meas ac phase_unity find phase at=unity
+if phase_unity > 999
+  echo "Error: no phase at the crossover, clock stopped"
+  quit 1
+end
+let gain_stopped_db = 20*log10(dc_gain)
+let unity_stopped_mhz = unity/1e6
+let pm_stopped_deg = 180 + phase_unity
+
+* Gain margin at the first point past -180 deg, where there is one.
+let k = 0
+let past = -1
+while k < length(phase)
+  if phase[k] < -180
+    let past = k
+    break
+  end
+  let k = k + 1
+end
+if past >= 0
+  let gm_stopped_db = -20*log10(gain[past])
+  print gm_stopped_db
+else
+  echo "The stopped loop's phase stays above -180 deg up to 10 GHz"
+end
+set stoppedplot = $curplot
+
+* ---- loop, clock running ----------------------------------------------------
+* The operating point with the sink must land on the running clock's average
+* vddl, within 10 mV, for the sink to stand for the running load.
+alterparam iinject=0
+let value = tran1.draw
+alterparam sink=$&value
+reset
+op
+let vddl_sink_v = v(vddl)
+if abs(vddl_sink_v - tran1.vddl_running_v) > 10e-3
+  echo "Error: the sink leaves vddl more than 10 mV from the running average"
+  quit 1
+end
+set sinkplot = $curplot
+alterparam vinject=1
+reset
+ac dec 40 10 10G
+let returned = -v(rail)/v(sense)
+set voltageplot = $curplot
+alterparam vinject=0
+alterparam iinject=1
+reset
+ac dec 40 10 10G
+let into = i(vprobe)
+let current_ratio = into/(1 - into)
+let voltage_ratio = {$voltageplot}.returned
+let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+let gain = abs(loop)
+let phase = 180/pi*cph(loop)
+let dc_gain = -1
+meas ac dc_gain find gain at=10
+let unity = -1
+meas ac unity when gain=1 fall=1
+if dc_gain <= 1
+  echo "Error: no loop gain above 1 at 10 Hz, clock running"
+  quit 1
+end
+if unity <= 0
+  echo "Error: the loop gain never falls through 1, clock running"
+  quit 1
+end
+let phase_unity = 1e3
+meas ac phase_unity find phase at=unity
+if phase_unity > 999
+  echo "Error: no phase at the crossover, clock running"
+  quit 1
+end
+let gain_running_db = 20*log10(dc_gain)
+let unity_running_mhz = unity/1e6
+let pm_running_deg = 180 + phase_unity
+
+let k = 0
+let past = -1
+while k < length(phase)
+  if phase[k] < -180
+    let past = k
+    break
+  end
+  let k = k + 1
+end
+if past >= 0
+  let gm_running_db = -20*log10(gain[past])
+  print gm_running_db
+else
+  echo "The running loop's phase stays above -180 deg up to 10 GHz"
+end
+
+* ---- figures ----------------------------------------------------------------
+let sink_running_ua = tran1.sink_running_ua
+let vddl_running_v = tran1.vddl_running_v
+let vddl_sink_v = {$sinkplot}.vddl_sink_v
+let gain_stopped_db = {$stoppedplot}.gain_stopped_db
+let unity_stopped_mhz = {$stoppedplot}.unity_stopped_mhz
+let pm_stopped_deg = {$stoppedplot}.pm_stopped_deg
+print sink_running_ua vddl_running_v vddl_sink_v
+print gain_stopped_db unity_stopped_mhz pm_stopped_deg
+print gain_running_db unity_running_mhz pm_running_deg
+.endc
+.end
