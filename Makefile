@@ -33,7 +33,7 @@ crossings:
 	-signoff sim $(CROSSINGS) trim_codes --schematic --corner $(CROSS_LIST) --out build/crossings/case > build/crossings/case.log 2>&1
 	$(PYTHON) -m fujeta.crossings build/crossings/blocks.log build/crossings/case.log \
 	  --config $(CROSSINGS) --corners $(CROSS_CORNERS) --out doc/crossings.rst \
-	  --run "make crossings at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
+	  --run "make crossings at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), with the core's merged extraction in the block benches and its schematic in the trim-code case, which probes its switches by name"
 
 # ---- tests -------------------------------------------------------------------
 test: unit layout-rules signoff

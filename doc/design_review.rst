@@ -44,8 +44,8 @@ cover is not built yet says so, and its part stands in ``signoff/pending``.
      - blocks device_stress
      - switch_rail makes vddl 0.2 to 0.35 V below vdd, and clock_gen, the
        switch drivers and the bootstrap capacitors run from it.
-     - The stress bench at every corner, naming the worst device. The
-       crossing ff, 3.6 V, -40 C is not run yet and is pending.
+     - The stress bench at every corner, naming the worst device, and at the
+       crossing ff, 3.6 V, -40 C in ``make crossings``.
    * - DR3
      - At the start of track the bottom plate holds the last output, up to
        1.6 V from the new input. A fast bootstrapped gate puts about 4 V
@@ -123,3 +123,93 @@ checked against the cases above.
      - The stability bench must open the loop at the OTA outputs, which is
        only possible when the OTA is a separate instance beside the rest.
      - The stability bench, which connects the same instances as fujeta.
+
+3 Findings of the layout step
+=============================
+
+The plan for the drawn core, the corner crossings and the rail was read again
+against the sign-off tool's rules for drawn cells, crossings and faults, which
+gave the findings L1 to L5. The findings S1 to S3 came from the macro's own
+figures at the corners. Each is listed below with its failing case, the fix
+and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A row's ``at`` moves only supply, temperature and deck parameters, so
+       process against passives cannot be reached from the locked corners,
+       and the trim-code case loaded typical models itself.
+     - gives false figures
+     - ``make crossings`` runs each block's shortest bench from
+       crossings/crossings.toml, outside signoff/, at six crossing corners.
+       The trim-code case takes its models, supply and temperature from its
+       caller and prints them.
+     - The run of ``make crossings`` in the crossing-corner document, and
+       the trim-code test, which checks the title and corner lines.
+   * - L2
+     - The pass device, the divider and the reservoir sat on vddl, so the
+       rail's loop could not be opened, and an .ac with the clock held sees
+       only the idle load.
+     - gives a false pass
+     - The divider's top is the port sense. The rail_loop bench breaks the
+       loop there by Tian's method, with the clock stopped and with a DC
+       sink equal to the running clock's average vddl current.
+     - Rows rail_pm_stopped and rail_pm_running at every corner, and
+       ``ring_mv`` from the rail bench.
+   * - L3
+     - Two drawn cells cannot interleave the trim units with the tail, and
+       the folding-node routes between them would be extracted nowhere.
+     - layout cannot match
+     - One drawn cell, ota_core, holds the OTA with the trim current cells
+       and steering switches. The decoder and its pin dividers are the
+       schematic block trim_decoder.
+     - ``signoff run`` on signoff/ota_core.toml (drc, lvs, pex and
+       settling_extracted at every corner), and every row of the macro on
+       the extracted core.
+   * - L4
+     - Magic writes each of the core's 629 fingers as a device, which made
+       the function bench 5.8 times slower than with the schematic core.
+     - breaks CI
+     - ``make extract`` merges each group of parallel fingers into one
+       device with ng and summed junction areas, keeps every wiring
+       capacitor, leaves out dummies with all terminals on one net, and
+       signoff's ``extracted`` key takes that netlist.
+     - The merge's unit tests, signoff's lvs and pex on the merged netlist,
+       and the CI run time in the README.
+   * - L5
+     - A layout fault is caught only from a configuration that checks the
+       layout, and only after the GDS is rebuilt.
+     - gives a false pass of the fault check
+     - The drain slip in the input pair is a ``[[fault]]`` of
+       signoff/ota_core.toml with ``build = "make layout"`` and
+       ``fails = "lvs"``. ``make test`` builds the GDS before either run.
+     - The faults check of signoff/ota_core.toml.
+   * - S1
+     - The switch_rail regulator is a feedback amplifier whose phase margin
+       had not been shown.
+     - could hide an oscillating rail
+     - The loop is opened at the sense port (L2).
+     - Rows rail_pm_stopped and rail_pm_running, at least 60 deg.
+   * - S2
+     - device_stress was met by a few millivolts at fast_hot: up to
+       3.599 V on XMON of the bootstrapped switch while the bottom plate
+       undershot to -0.305 V.
+     - removes margin
+     - XMON at 0.4u/0.6u finishes charging the switch gate while the clamp
+       still holds the plate.
+     - Row device_stress at every corner, 3.510 V at fast_hot.
+   * - S3
+     - The rail's reservoir of 48,000 um2 of gate would have dominated the
+       macro's area.
+     - costs area
+     - Sized by its ripple against the rail's 50 mV budget: seven units,
+       123 pF, 28,000 um2.
+     - ``ripple_mv`` and ``ring_mv`` of the rail bench and the rail rows at
+       every corner.

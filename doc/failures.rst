@@ -63,6 +63,23 @@ run that made them.
    About 7 pC is drawn from vddl at each clock edge, against a 22 pF
    reservoir. The reservoir is now 211 pF of NMOS gate.
 
+2.3 Reservoir of 48,000 um2
+   Twelve 400u/10u MOS capacitors (211 pF) would have taken more area than
+   the rest of the macro. Each clock edge draws about 4.7 pC from vddl
+   within 20 ns, far faster than the rail's loop, so the dip is that charge
+   over the reservoir and the ripple sets its size. Six units gave 44.5 mV
+   and eight 33.5 mV at fast_hot (rail bench, schematic). Seven units
+   (123 pF, 28,000 um2) give 38 mV against the rail's 50 mV ripple budget,
+   and the loop keeps at least 71 deg of phase margin.
+
+2.4 The rail's loop could not be opened
+   The pass device, the feedback divider and the reservoir all sat on vddl,
+   so a probe between the rail and the macro measured an impedance ratio.
+   The divider's top is now the port sense, joined to vddl in fujeta.spice,
+   and the rail_loop bench breaks the loop there by Tian's method, with the
+   clock stopped and with a DC sink equal to the running clock's average
+   vddl current from a transient at the same corner.
+
 3 Clock generator
 =================
 
@@ -130,6 +147,17 @@ run that made them.
    its track passes at 125 C, and lands within 0.9 mV of the transient
    there, inside its 10 mV check.
 
+4.7 XMON at 3.599 V gate-source at fast_hot
+   p1b releases the bottom-plate clamp only about 1.5 ns after p1 at
+   fast_hot. The weak 0.5u/1.5u XMON pulled ctl down slowly from the
+   overshoot that the p1 edge had coupled into it through XMON's own gate,
+   so XMTOP turned on late and the switch gate still drew charge from the
+   bootstrap capacitor after the clamp let go. That pulled the plate to
+   -0.305 V. XMON at 0.4u/0.6u has twice the drive on a third of the gate
+   area, the plate now dips to -0.134 V, and the largest stress at fast_hot
+   is 3.510 V (ctl to gate, stress bench, schematic). A 0.6u/0.6u XMON put
+   3.567 V on XMCLMP instead.
+
 5 Benches and measurements
 ==========================
 
@@ -178,3 +206,35 @@ run that made them.
    first sfdr sample lies up to 8 mV from the steady common mode, which the
    CMFB removes at 0.29 a period, so the sfdr bench now runs in twelve
    samples before its 64-sample record instead of four.
+
+5.7 Vectors of the rail loop's transient lost at the loop analysis
+   In the rail_loop bench, ``alterparam sink=$&draw`` failed with "no such
+   variable", because a vector made under one analysis is not in the current
+   plot after the next one. The deck names the plot that made it (for
+   example ``tran1.draw``), and every measure starts from a placeholder that
+   the checks reject.
+
+6 Drawn core
+============
+
+6.1 Folding nodes of 180 fF
+   A first placement mixed foldp and foldn folding sources in every row,
+   which gave foldp 180 fF and 58 fF of coupling to foldn (extracted). Each
+   row of folding sources now serves one side, in the order foldp, foldn,
+   foldn, foldp, with the common-mode quarters in mirrored places. The
+   folding nodes carry 118.6 fF and 116.4 fF with 5.4 fF of coupling.
+
+6.2 Switch row tied to vss through the substrate only
+   The ptap of the steering-switch row joined vss only through the
+   substrate. ``signoff extract`` matched, and ``signoff run --only lvs``
+   failed with the net reaching the rest of it only through the well or
+   substrate. A Metal2 track now joins that tie to the vss line.
+
+6.3 Extracted core six times slower than the schematic
+   Magic writes each of the core's 629 fingers as a device. The function
+   bench at tt took 403 s with that netlist against 69.5 s with the
+   schematic core. With each group of parallel fingers merged into one
+   device it took 118.6 s, of which the five dummies with all four terminals
+   on one net, which carry the leftover junction areas of their nets, took a
+   fifth. Without them it takes 97 s, 1.4 times the schematic. These runs
+   shared the machine with up to three other simulations.

@@ -8,7 +8,7 @@ from fujeta import MeasurementError
 from fujeta import crossings
 
 LOG = """\
-stability ff_3v0_hot: pm_dm_deg=81.6, pm_cm_deg=87.6
+stability ff_3v0_hot: pm_dm_deg=81.6, pm_cm_deg=87.6, vin=-1.5995..1.5996
 stability ss_bcs_3v0: pm_dm_deg=58.2, pm_cm_deg=88.1
 trim_codes ff_3v0_hot: unit_foldp_ua=0.62568, unit_foldn_ua=0.9, mid_leak_na=3.8e-09
 trim_codes ss_bcs_3v0: ngspice: Error: RHS "n31 * 1e6" invalid, Error: more
@@ -51,6 +51,22 @@ def test_figures_and_failures_are_told_apart():
     assert not any(key[0] == "row" for key in figures)
 
 
+def test_range_keeps_both_ends():
+    figures = crossings.read_results(LOG)[0]
+    assert figures[("stability", "vin", "ff_3v0_hot")] == (-1.5995, 1.5996)
+    assert figures[("stability", "pm_dm_deg", "ff_3v0_hot")] == 81.6
+
+
+def test_range_is_judged_at_both_ends(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    limits = crossings.read_limits([config])
+    for values, marked in (((61.0, 58.0), True), ((58.0, 61.0), True), ((61.0, 70.0), False)):
+        figures = {("stability", "pm_dm_deg", "tt"): values}
+        cell = line(crossings.rows(figures, {}, limits, ["tt"]), "stability.pm_dm_deg")[4]
+        assert cell.startswith("**") == marked
+
+
 def test_row_below_its_minimum_is_a_miss(table):
     assert line(table, "stability.pm_dm_deg")[4:] == ["81.6", "**58.2**"]
     assert any("pm_dm_deg at ss_bcs_3v0: 58.2 against at least 60" in miss for miss in table[1])
@@ -72,6 +88,14 @@ def test_sampled_rows_are_not_read(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text(CONFIG)
     assert "trim.offset_after_mv" not in crossings.read_limits([config])
+
+
+def test_unknown_corner_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG + '[[corner]]\nname = "ff_3v0_hot"\nprocess = "ff"\nvdd = 3.0\ntemp = 125\n')
+    assert crossings.read_corners(config, ["ff_3v0_hot"])[0]["vdd"] == 3.0
+    with pytest.raises(MeasurementError):
+        crossings.read_corners(config, ["ff_3v0_hot", "nocorner"])
 
 
 def test_missing_log_fails(tmp_path):

@@ -18,11 +18,12 @@ search on the shorted-input held output.
                                   top plate    +- p1e - vcmi | p2 flips Cs+ bottom plate to outp
  inn --> bootstrap_switch(p1) --> Cs- (2 pF) --+-------------+
                                                v             v
-                                ota (folded cascode) --> outp, outn --> 2 pF each
-                                  ^ foldp/foldn   ^ vcmfb     +-- p1 reset switch outp-outn
-                    trim5..0 --> trim_dac         cmfb (switched-capacitor, vocm)
+                           ota_core (folded cascode + trim cells) --> outp, outn --> 2 pF each
+                                  ^ sel/dump       ^ vcmfb     +-- p1 reset switch outp-outn
+                    trim5..0 --> trim_decoder      cmfb (switched-capacitor, vocm)
                     iref --> bias_gen --> vbp vbpc vbn vbnc vcmi vocm
                     vdd --> switch_rail --> vddl (vdd - 0.27 V) for every switching circuit
+                                 ^ sense, joined to vddl
 ```
 
 The pins are listed below.
@@ -39,6 +40,11 @@ The pins are listed below.
 Each block is one hand-written subcircuit in `spice/`. The top level
 `spice/fujeta.spice` connects them, and `spice/sampler.spice` holds the
 sampling capacitors with their input, top-plate, flip and reset switches.
+`spice/ota_core.spice` holds the OTA together with the trim DAC's unit
+current sources, cascodes and steering switches, so that the trim units are
+drawn among the tail units. `spice/trim_decoder.spice` holds the decoder and
+its pin dividers. The rail's feedback divider has its top on the port sense,
+so that the rail's loop can be opened in a testbench.
 
 ## 2 Results
 
