@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from fujeta import MeasurementError
+from fujeta import MeasurementError, command_line
 
 # ---- blocks and their shortest benches ----------------------------------------
 
@@ -226,13 +226,10 @@ def main(argv=None):
     settings = read_corners(options.config, options.corners)
     table, misses = rows(figures, failures, limits, options.corners)
     options.out.write_text(render(table, misses, options.corners, options.run, closing, settings))
-    print(f"crossings: {len(misses)} misses written to {options.out}")
-    return 1 if misses else 0
+    if misses:
+        raise MeasurementError(f"{len(misses)} misses, listed in {options.out}")
+    return [f"crossings: no miss, table in {options.out}"]
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(command_line(main, program="fujeta.crossings"))

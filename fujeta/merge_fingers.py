@@ -9,7 +9,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fujeta import MeasurementError
+from fujeta import MeasurementError, command_line
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 AREAS = ("ad", "as", "pd", "ps")
@@ -145,14 +145,9 @@ def main(argv=None):
               f"* terminals on one net, which are left out. Wiring capacitors are kept.\n")
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(header + merged)
-    print(f"merge_fingers: {fingers} fingers into {devices} devices and {dropped} shorted dummies,"
-          f" {options.out}")
-    return 0
+    return [f"merge_fingers: {fingers} fingers into {devices} devices and {dropped} shorted dummies,"
+            f" {options.out}"]
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"merge_fingers: {error}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(command_line(main, program="fujeta.merge_fingers"))
