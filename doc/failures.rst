@@ -214,6 +214,16 @@ run that made them.
    example ``tran1.draw``), and every measure starts from a placeholder that
    the checks reject.
 
+5.8 The sfdr record began before the common mode settled
+   In the first ``signoff run`` with every row on the extracted core, the
+   sfdr bench's check found the output common mode within 1 mV of its
+   final value only from sample 13 at tt and at two other corners, one
+   sample after the record began. A 4 us run of the bench's start at tt put
+   the first held common mode 46 mV (extracted core) and 43 mV (schematic
+   core) below its final value, because the bench starts vcmfb at vbn and
+   it settles 16 mV lower. The CMFB removes 0.28 of the error a period, so
+   the bench now runs in sixteen samples before its 64-sample record.
+
 6 Drawn core
 ============
 

@@ -14,7 +14,7 @@ from fujeta.spectrum import analyse, held_samples
 
 PERIOD = 1e-6
 FIRST_READ = 1.0005e-6
-SAMPLES = 76
+SAMPLES = 80
 RECORD = 64
 SIGNAL_BIN = 29
 SETTLED_MV = 1.0
