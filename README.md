@@ -46,72 +46,140 @@ drawn among the tail units. `spice/trim_decoder.spice` holds the decoder and
 its pin dividers. The rail's feedback divider has its top on the port sense,
 so that the rail's loop can be opened in a testbench.
 
-## 2 Results
+## 2 Drawn core
 
-The figures below come from the schematic (transistors with estimated wire
-loads, no layout) in the run named below, whose time section 4 gives. The
-limits are the specification's. The noise figure is an estimate from `.noise`, because
-ngspice has no periodic noise analysis.
+The OTA core with its trim current cells and steering switches is drawn by
+`layout/ota_core.py`, a KLayout script that places the kit's SG13_dev PCells
+one at a time and joins them with hand-placed wires. `make layout` writes
+`build/gds/ota_core.gds`, and `make layout-plot` draws the picture below
+with `layout/plot.py`.
 
-Run: `signoff run signoff/fujeta.toml`, called by `make test` in `.ci/run`
-on a fresh clone of commit 77f694b, 2026-12-25 (the circuits and benches of
-this README's commit are the same). View: schematic. "tt" is the typical
-corner at 3.3 V and 27 C; "worst" is the worst of the four corners tt,
-slow_cold, slow_hot and fast_hot of the specification, where the row runs
-at all four.
+![Drawn OTA core](doc/ota_core_layout.png)
 
-| Figure | Limit | tt | Worst (corner) |
-|---|---|---|---|
-| held error, full-scale staircase, 8 levels | at most 5 mV | 0.473 mV | 0.591 mV (fast_hot) |
-| settling error 400 ns after the hold edge, 3.2 Vpp step | at most 0.5 mV | 0.002 mV | 0.003 mV (slow_hot) |
-| phase margin, differential hold loop | at least 60 deg | 81.7 deg | 81.0 deg (slow_cold) |
-| phase margin, common-mode loop | at least 60 deg | 87.4 deg | 87.4 deg (slow_cold) |
-| held-output noise, track plus hold, estimate from .noise at 125 C | at most 200 uV rms | 149.0 uV (track 73.3, hold 129.7) | 155.6 uV (fast_hot) |
-| device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V | 3.277 V (xswn.xmdrop, gate-drain) | 3.594 V (fast_hot) |
-| sampling switch gate to bulk (own figure, no limit) | | 5.23 V | |
-| start-up, 90 % supply to the first sample that stays within 5 mV | at most 20 us | 1.0005 us | 1.0005 us (all four) |
-| SFDR, 64-sample coherent record, 3.0 Vpp at 29/64 MHz | at least 66 dB (stretch 72) | 104.8 dB | 99.6 dB (slow_hot) |
-| average supply current at 1 MS/s | at most 0.8 mA | 0.352 mA | tt only |
-| offset after the trim search, 20 mismatch samples | at most 0.6 mV | 0.011 to 0.389 mV | tt only |
-| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | 0.114 to 1.994 mV | tt only |
-| trim code distance from the nearer end | at least 1 | 24 to 31 codes | tt only |
-| offset before trim, 20 mismatch samples | | -5.86 to +3.81 mV | |
-| trim step at the held output | | 0.837 to 0.873 mV | |
-| vdd - vddl, clock stopped 3 us, then running (own rows) | 0.2 to 0.35 V | 0.266 to 0.287 V | 0.236 V (slow_hot) to 0.308 V (fast_hot) |
-| model against transistors | at most 1 mV | not built yet (pending) | |
+The core measures 120.3 um by 152.9 um (18,385 um2 as signoff reports it).
+Its matching is listed below.
 
-Each trim sample took 10 readings of three clock periods (30 us of
-simulated time): the six bit readings of the search and the four held
-conditions. The search's seventh reading, on the neighbouring code, is taken
-only where that code was not read already, which happens only when the
-search ends at code 0; no sample of this run did. The row `model_agreement`
-is the only failing row; it stands in `signoff/pending`, so the verdict is
-SIGNOFF OPEN.
+| Devices | Arrangement |
+|---|---|
+| input pair XMINP, XMINN | common-centroid, ABBA over BAAB in finger pairs that share a drain, dummy fingers at both row ends and a row of dummies above and below, own NWell on tail |
+| tail XMT, XMTC and trim units XMS0 to XMSX | eight rows of 1.6u/1u fingers with dummies; XMS4 once in every row, XMS3 and XMS2 mirrored about the centre, XMS1 at the centre, XMS0 and XMSX at the ends of the middle row |
+| folding sources XMBP1 to XMBN4 | one side a row in the order foldp, foldn, foldn, foldp, the common-mode quarters in mirrored places, dummies at the ends |
+| loads XMLP, XMLN | interleaved in PNNP groups |
+| load cascodes and NMOS cascodes | cross-quads with the dummies on the outputs |
 
-## 3 Set-up and test
+Every row has its own substrate or well tie. Rails are 2 um wide, lines
+that carry the tail, folding or output currents 0.5 to 0.6 um, and bias and
+select lines 0.36 um, so that no line carries more than 0.5 mA per um.
 
-The project needs the tools of the `chip` machine: ngspice 45, the IHP SG13G2
-kit under `$PDK_ROOT`, and the `signoff` command, which is the project's
-sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The checks of the drawn core are listed below.
+
+| Check | Tool | Result |
+|---|---|---|
+| DRC, the kit's KLayout deck | signoff | 0 errors |
+| LVS against `spice/ota_core.spice` | signoff (Magic and netgen) | match |
+| capacitance extraction | signoff (Magic) | 1,575 fF of wiring capacitance; foldp 118.6 fF, foldn 116.4 fF |
+| LU.b, N+ outside a well within 20 um of a substrate tie | `fujeta.layout_rules` | worst 9.9 um |
+| wide-metal spacing, Metal1 to Metal4 | `fujeta.layout_rules` | no violation; least spacing beside a wide line 0.63 um (Metal1), 0.40 um (Metal2), 0.44 um (Metal3) |
+
+Magic writes each of the core's 629 fingers as a device. `make extract`
+merges each group of parallel fingers into one device with ng and summed
+junction areas, keeps all 407 wiring capacitors, and leaves out the five
+dummies whose four terminals sit on one net. The rows simulate that
+netlist, which signoff holds to LVS and to Magic's capacitance. On the
+function bench at tt it ran 1.4 times as long as the schematic core, where
+Magic's own netlist ran 5.8 times as long.
+
+## 3 Results
+
+The figures below come from the CI run named here, and the limits are the
+specification's. In signoff/fujeta.toml the OTA core is simulated from its
+extracted layout (Magic's capacitance-only extraction with parallel fingers
+merged, section 2), and every other block from its schematic with
+estimated wire loads. signoff's own tables label these rows "schematic",
+because blocks other than the core have no layout. The row
+settling_extracted of signoff/ota_core.toml uses the same extracted core.
+The noise figure is an estimate from `.noise`, because ngspice has no
+periodic noise analysis.
+
+Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
+called by `make test` in `.ci/run` on a fresh clone of commit f1d9539,
+2026-12-25 (the circuits, layout and benches of this README's commit are
+the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
+worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
+specification, where the row runs at all four.
+
+| Figure | Limit | View | tt | Worst (corner) |
+|---|---|---|---|---|
+| held error, full-scale staircase, 8 levels | at most 5 mV | extracted core | 0.347 mV | 0.443 mV (fast_hot) |
+| settling error 400 ns after the hold edge, 3.2 Vpp step | at most 0.5 mV | extracted core | 0.001 mV | 0.003 mV (slow_hot) |
+| settling error, signoff/ota_core.toml (settling_extracted) | at most 0.5 mV | extracted core | 0.001 mV | 0.003 mV (slow_hot) |
+| phase margin, differential hold loop | at least 60 deg | extracted core | 81.3 deg | 80.7 deg (slow_cold) |
+| phase margin, common-mode loop | at least 60 deg | extracted core | 88.4 deg | 88.4 deg (slow_cold) |
+| held-output noise, track plus hold, estimate from .noise at 125 C | at most 200 uV rms | extracted core | 141.5 uV (track 73.3, hold 121.1) | 147.5 uV (fast_hot) |
+| device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V | extracted core | 3.217 V (xswp.xmdrop, gate-drain) | 3.509 V (fast_hot, xswp.xmdrop) |
+| sampling switch gate to bulk (own figure, no limit) | | extracted core | 5.23 V | |
+| start-up, 90 % supply to the first sample that stays within 5 mV | at most 20 us | extracted core | 1.0005 us | 1.0005 us (all four) |
+| SFDR, 64-sample coherent record, 3.0 Vpp at 29/64 MHz | at least 66 dB (stretch 72) | extracted core | 107.3 dB | 101.3 dB (slow_hot) |
+| average supply current at 1 MS/s | at most 0.8 mA | extracted core | 0.343 mA | tt only |
+| offset after the trim search, 20 mismatch samples | at most 0.6 mV | extracted core | 0.020 to 0.460 mV | tt only |
+| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | extracted core | 0.385 to 1.946 mV | tt only |
+| trim code distance from the nearer end | at least 1 | extracted core | 25 to 31 codes | tt only |
+| offset before trim, 20 mismatch samples | | extracted core | -3.55 to +5.41 mV | |
+| trim step at the held output | | extracted core | 0.802 to 0.847 mV | |
+| vdd - vddl, clock stopped 3 us, then running (own rows) | 0.2 to 0.35 V | extracted core | 0.266 to 0.300 V | 0.236 V (slow_hot) to 0.321 V (fast_hot) |
+| switch_rail phase margin, clock stopped (own row) | at least 60 deg | extracted core | 81.2 deg | 77.3 deg (slow_cold) |
+| switch_rail phase margin, running clock's average load (own row) | at least 60 deg | extracted core | 77.9 deg | 71.7 deg (slow_cold) |
+| largest vddl dip after a clock edge (own figure, no limit) | | extracted core | 33.3 mV | 38.2 mV (fast_hot) |
+| model against transistors | at most 1 mV | | not built yet (pending) | |
+
+The rail's loop bench connects the blocks itself, with the rail's sense
+port apart, and uses the same extracted core. Each trim sample took 10 readings
+of three clock periods (30 us of simulated time). The offsets before trim
+differ from those of the schematic core because the extracted core's
+devices draw their own mismatch. The row `model_agreement` is the only
+failing row; it stands in `signoff/pending`, so the verdict of
+signoff/fujeta.toml is SIGNOFF OPEN, and that of signoff/ota_core.toml is
+SIGNOFF PASS, with its planted layout fault caught by LVS.
+
+## 4 Crossing corners
+
+`make crossings` runs each block's shortest bench once at six corners
+outside the specification's four: ff at 3.0 V and 125 C, ff at 3.6 V and
+-40 C, and ss with fast passives and ff with slow passives, each at 3.0 and
+3.6 V. It runs from crossings/crossings.toml, outside signoff/, so CI does
+not run it. The document Crossing corners holds every figure of its one
+run, at commit 4ff3db9, and lists no miss. The closest figures to their
+limits were device stress, 3.576 V with ss and fast passives at 3.6 V and
+-40 C, and the rail's drop, 0.334 V with ff at 3.6 V and -40 C.
+
+## 5 Set-up and test
+
+The project needs the tools of the `chip` machine: ngspice 45, KLayout,
+Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff`
+command, which is the project's sign-off. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
+item stands in `signoff/pending`.
 
 The two set-up commands install make and the Python packages:
 
     apt-get install -y make
     python3 -m pip install -r requirements.txt
 
-The test command runs the Python tests and then `signoff run` on
-`signoff/fujeta.toml`, after printing the pending list:
+The test command runs the Python tests, draws the core, measures LU.b and
+the wide-metal spacing on it, extracts and merges it, and then runs
+`signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml, after
+printing the pending list:
 
     make test
 
 `make typical` simulates the macro at the typical corner and prints its
 results table. `.ci/run` installs what it uses and calls `make test`.
 
-## 4 CI run time
+## 6 CI run time
 
-The CI run named in section 2 (`.ci/run` in a fresh clone beside a copy of
-the shared folder, an empty HOME, 8 cores) took about 22 minutes from start
-to end. Its test command, `make test`, took 1309 s, of which `signoff run`
-spent 1235 s on the rows and 69 s on the planted faults. The target is 30
-minutes on 8 cores.
+The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
+the folder that holds the locked limits, an empty HOME, 8 cores) took
+28 minutes 10 seconds from start to end. Its test command, `make test`, took 1686 s. Of that,
+`signoff run` on signoff/ota_core.toml took about one minute, and on
+signoff/fujeta.toml 1535 s on the rows and 76 s on the planted faults. The
+target is 30 minutes on 8 cores.
