@@ -70,7 +70,11 @@ run that made them.
    over the reservoir and the ripple sets its size. Six units gave 44.5 mV
    and eight 33.5 mV at fast_hot (rail bench, schematic). Seven units
    (123 pF, 28,000 um2) give 38 mV against the rail's 50 mV ripple budget,
-   and the loop keeps at least 71 deg of phase margin.
+   and the loop keeps at least 71 deg of phase margin. At fast_hot the dip
+   was 22.4 mV and the margins 88.0 deg (clock stopped) and 87.2 deg
+   (running) with twelve units, and are 38.2 mV, 86.0 deg and 84.7 deg with
+   seven (rail and rail_loop benches, schematic core). The drop rows moved
+   by at most 14 mV.
 
 2.4 The rail's loop could not be opened
    The pass device, the feedback divider and the reservoir all sat on vddl,
