@@ -102,139 +102,97 @@ end
 let sink_running_ua = 1e6*draw
 let vddl_running_v = level
 
-* ---- loop, clock stopped ----------------------------------------------------
+* ---- loop, clock stopped and then running -----------------------------------
+* For the running clock the operating point with the sink must land on the
+* running clock's average vddl, within 10 mV, for the sink to stand for the
+* running load.
 alterparam clkhigh=0
-alterparam vinject=1
-reset
-ac dec 40 10 10G
-let returned = -v(rail)/v(sense)
-set voltageplot = $curplot
-alterparam vinject=0
-alterparam iinject=1
-reset
-ac dec 40 10 10G
-let into = i(vprobe)
-let current_ratio = into/(1 - into)
-let voltage_ratio = {$voltageplot}.returned
-let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
-let gain = abs(loop)
-let phase = 180/pi*cph(loop)
-let dc_gain = -1
-meas ac dc_gain find gain at=10
-let unity = -1
-meas ac unity when gain=1 fall=1
-if dc_gain <= 1
-  echo "Error: no loop gain above 1 at 10 Hz, clock stopped"
-  quit 1
-end
-if unity <= 0
-  echo "Error: the loop gain never falls through 1, clock stopped"
-  quit 1
-end
-let phase_unity = 1e3
-meas ac phase_unity find phase at=unity
-if phase_unity > 999
-  echo "Error: no phase at the crossover, clock stopped"
-  quit 1
-end
-let gain_stopped_db = 20*log10(dc_gain)
-let unity_stopped_mhz = unity/1e6
-let pm_stopped_deg = 180 + phase_unity
-
-* Gain margin at the first point past -180 deg, where there is one.
-let k = 0
-let past = -1
-while k < length(phase)
-  if phase[k] < -180
-    let past = k
-    break
+foreach pass 0 1
+  set state = stopped
+  if $pass = 1
+    set state = running
+    let value = tran1.draw
+    alterparam sink=$&value
+    reset
+    op
+    let vddl_sink_v = v(vddl)
+    if abs(vddl_sink_v - tran1.vddl_running_v) > 10e-3
+      echo "Error: the sink leaves vddl more than 10 mV from the running average"
+      quit 1
+    end
+    set vddl_sink = $&vddl_sink_v
   end
-  let k = k + 1
-end
-if past >= 0
-  let gm_stopped_db = -20*log10(gain[past])
-  print gm_stopped_db
-else
-  echo "The stopped loop's phase stays above -180 deg up to 10 GHz"
-end
-set stoppedplot = $curplot
 
-* ---- loop, clock running ----------------------------------------------------
-* The operating point with the sink must land on the running clock's average
-* vddl, within 10 mV, for the sink to stand for the running load.
-alterparam iinject=0
-let value = tran1.draw
-alterparam sink=$&value
-reset
-op
-let vddl_sink_v = v(vddl)
-if abs(vddl_sink_v - tran1.vddl_running_v) > 10e-3
-  echo "Error: the sink leaves vddl more than 10 mV from the running average"
-  quit 1
-end
-set sinkplot = $curplot
-alterparam vinject=1
-reset
-ac dec 40 10 10G
-let returned = -v(rail)/v(sense)
-set voltageplot = $curplot
-alterparam vinject=0
-alterparam iinject=1
-reset
-ac dec 40 10 10G
-let into = i(vprobe)
-let current_ratio = into/(1 - into)
-let voltage_ratio = {$voltageplot}.returned
-let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
-let gain = abs(loop)
-let phase = 180/pi*cph(loop)
-let dc_gain = -1
-meas ac dc_gain find gain at=10
-let unity = -1
-meas ac unity when gain=1 fall=1
-if dc_gain <= 1
-  echo "Error: no loop gain above 1 at 10 Hz, clock running"
-  quit 1
-end
-if unity <= 0
-  echo "Error: the loop gain never falls through 1, clock running"
-  quit 1
-end
-let phase_unity = 1e3
-meas ac phase_unity find phase at=unity
-if phase_unity > 999
-  echo "Error: no phase at the crossover, clock running"
-  quit 1
-end
-let gain_running_db = 20*log10(dc_gain)
-let unity_running_mhz = unity/1e6
-let pm_running_deg = 180 + phase_unity
-
-let k = 0
-let past = -1
-while k < length(phase)
-  if phase[k] < -180
-    let past = k
-    break
+  alterparam iinject=0
+  alterparam vinject=1
+  reset
+  ac dec 40 10 10G
+  let returned = -v(rail)/v(sense)
+  set voltageplot = $curplot
+  alterparam vinject=0
+  alterparam iinject=1
+  reset
+  ac dec 40 10 10G
+  let into = i(vprobe)
+  let current_ratio = into/(1 - into)
+  let voltage_ratio = {$voltageplot}.returned
+  let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+  let gain = abs(loop)
+  let phase = 180/pi*cph(loop)
+  let dc_gain = -1
+  meas ac dc_gain find gain at=10
+  let unity = -1
+  meas ac unity when gain=1 fall=1
+  if dc_gain <= 1
+    echo "Error: no loop gain above 1 at 10 Hz, clock $state"
+    quit 1
   end
-  let k = k + 1
-end
-if past >= 0
-  let gm_running_db = -20*log10(gain[past])
-  print gm_running_db
-else
-  echo "The running loop's phase stays above -180 deg up to 10 GHz"
+  if unity <= 0
+    echo "Error: the loop gain never falls through 1, clock $state"
+    quit 1
+  end
+  let phase_unity = 1e3
+  meas ac phase_unity find phase at=unity
+  if phase_unity > 999
+    echo "Error: no phase at the crossover, clock $state"
+    quit 1
+  end
+  let gain_db = 20*log10(dc_gain)
+  let unity_mhz = unity/1e6
+  let margin = 180 + phase_unity
+  set gain_$state = $&gain_db
+  set unity_$state = $&unity_mhz
+  set pm_$state = $&margin
+
+  * Gain margin at the first point past -180 deg, where there is one.
+  let k = 0
+  let past = -1
+  while k < length(phase)
+    if phase[k] < -180
+      let past = k
+      break
+    end
+    let k = k + 1
+  end
+  if past >= 0
+    let gm = -20*log10(gain[past])
+    echo "gm_db_$state = $&gm"
+  else
+    echo "The $state loop's phase stays above -180 deg up to 10 GHz"
+  end
 end
 
 * ---- figures ----------------------------------------------------------------
 let sink_running_ua = tran1.sink_running_ua
 let vddl_running_v = tran1.vddl_running_v
-let vddl_sink_v = {$sinkplot}.vddl_sink_v
-let gain_stopped_db = {$stoppedplot}.gain_stopped_db
-let unity_stopped_mhz = {$stoppedplot}.unity_stopped_mhz
-let pm_stopped_deg = {$stoppedplot}.pm_stopped_deg
-print sink_running_ua vddl_running_v vddl_sink_v
-print gain_stopped_db unity_stopped_mhz pm_stopped_deg
-print gain_running_db unity_running_mhz pm_running_deg
+echo "sink_running_ua = $&sink_running_ua"
+echo "vddl_running_v = $&vddl_running_v"
+echo "vddl_sink_v = $vddl_sink"
+echo "gain_stopped_db = $gain_stopped"
+echo "unity_stopped_mhz = $unity_stopped"
+echo "pm_stopped_deg = $pm_stopped"
+echo "gain_running_db = $gain_running"
+echo "unity_running_mhz = $unity_running"
+echo "pm_running_deg = $pm_running"
 .endc
 .end

@@ -175,7 +175,8 @@ and the test or run that covers it.
        the extracted core.
    * - L4
      - Magic writes each of the core's 629 fingers as a device, which made
-       the function bench 5.8 times slower than with the schematic core.
+       the function bench at tt 5.8 times slower than with the schematic
+       core (single ``signoff sim`` runs, failure note 6.3).
      - breaks CI
      - ``make extract`` merges each group of parallel fingers into one
        device with ng and summed junction areas, keeps every wiring
@@ -204,7 +205,8 @@ and the test or run that covers it.
      - removes margin
      - XMON at 0.4u/0.6u finishes charging the switch gate while the clamp
        still holds the plate.
-     - Row device_stress at every corner, 3.510 V at fast_hot.
+     - Row device_stress at every corner: 3.509 V at fast_hot in the CI
+       run named in the README, with the extracted core.
    * - S3
      - The rail's reservoir of 48,000 um2 of gate would have dominated the
        macro's area.

@@ -233,10 +233,11 @@ run that made them.
 
 6.1 Folding nodes of 180 fF
    A first placement mixed foldp and foldn folding sources in every row,
-   which gave foldp 180 fF and 58 fF of coupling to foldn (extracted). Each
-   row of folding sources now serves one side, in the order foldp, foldn,
-   foldn, foldp, with the common-mode quarters in mirrored places. The
-   folding nodes carry 118.6 fF and 116.4 fF with 5.4 fF of coupling.
+   which gave foldp 180 fF and 58 fF of coupling to foldn (wiring
+   capacitors of ``signoff extract`` on that placement). Each row of
+   folding sources now serves one side, in the order foldp, foldn, foldn,
+   foldp, with the common-mode quarters in mirrored places. The folding
+   nodes carry 118.6 fF and 116.4 fF with 5.4 fF of coupling.
 
 6.2 Switch row tied to vss through the substrate only
    The ptap of the steering-switch row joined vss only through the

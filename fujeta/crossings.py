@@ -6,7 +6,6 @@ import argparse
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 from fujeta import MeasurementError, command_line
@@ -30,7 +29,8 @@ BLOCKS = (
     ("whole macro",      "function",   "held_error_mv"),
 )
 
-# The trim-code case has no row. It is held to the bounds of its unit test.
+# The trim-code case has no row, so the table holds it to the bounds of its
+# unit test. Rows are judged by signoff, whose verdict lines are quoted.
 CASE_LIMITS = {
     "trim_codes.unit_foldp_ua": (0.5, 0.8),
     "trim_codes.unit_foldn_ua": (0.5, 0.8),
@@ -38,33 +38,33 @@ CASE_LIMITS = {
 }
 
 RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
+VERDICT = re.compile(r"^row (\w+), (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
 PAIR = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
 
-@dataclass(frozen=True)
-class Limit:
-    row: str
-    low: float | None
-    high: float | None
+def bound_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
-    def met(self, value):
-        return ((self.low is None or value >= self.low)
-                and (self.high is None or value <= self.high))
 
-    def text(self):
-        if self.low is not None and self.high is not None:
-            return f"{self.low:g} to {self.high:g}"
-        return f"at least {self.low:g}" if self.low is not None else f"at most {self.high:g}"
+def within(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
 
 
 # ---- inputs -------------------------------------------------------------------
 
 def read_results(text):
-    """Figures and failures from the lines that `signoff sim` prints per run."""
-    figures, failures = {}, {}
+    """Figures, failed runs and row verdicts from the lines that `signoff sim` prints."""
+    figures, failures, verdicts = {}, {}, {}
     for line in text.splitlines():
-        found = RESULT.match(line.strip())
+        line = line.strip()
+        verdict = VERDICT.match(line)
+        if verdict:
+            verdicts[verdict[1]] = verdict[2]
+            continue
+        found = RESULT.match(line)
         if not found:
             continue
         bench, corner, rest = found.groups()
@@ -77,11 +77,11 @@ def read_results(text):
                 figures[(bench, pair[1], corner)] = (low, float(pair[3])) if pair[3] else low
         else:
             failures[(bench, corner)] = rest
-    return figures, failures
+    return figures, failures, verdicts
 
 
 def read_limits(paths):
-    """Row limits by figure, from the configuration and the files it includes."""
+    """Limit words of each row's figure, for the table, from the configuration and its includes."""
     limits = {}
     pending = [Path(path) for path in paths]
     while pending:
@@ -92,9 +92,8 @@ def read_limits(paths):
         for row in config.get("spec", []):
             if "samples" in row or row.get("corners") == ["tt"]:
                 continue
-            limits.setdefault(row["figure"], Limit(row["name"], row.get("min"), row.get("max")))
-    for figure, (low, high) in CASE_LIMITS.items():
-        limits.setdefault(figure, Limit("case bound", low, high))
+            limits.setdefault(row["figure"],
+                              f"{bound_text(row.get('min'), row.get('max'))} ({row['name']})")
     return limits
 
 
@@ -109,34 +108,33 @@ def read_corners(path, names):
 
 # ---- table --------------------------------------------------------------------
 
-def rows(figures, failures, limits, corners):
+def rows(figures, failures, verdicts, limits, corners):
     """One table line per block figure, and the misses in reading order."""
     table, misses = [], []
     for block, bench, name in BLOCKS:
         figure = f"{bench}.{name}"
-        limit = limits.get(figure)
+        bounds = CASE_LIMITS.get(figure)
         cells = []
         for corner in corners:
             value = figures.get((bench, name, corner))
-            if isinstance(value, tuple):
-                low, high = value
-                ends_met = limit is None or (limit.met(low) and limit.met(high))
-                text = f"{low:.4g} to {high:.4g}"
-                cells.append(text if ends_met else f"**{text}**")
-                if not ends_met:
-                    misses.append(f"{block}, {figure} at {corner}: {text} against {limit.text()}"
-                                  f" ({limit.row})")
-            elif value is None:
+            if value is None:
                 reason = failures.get((bench, corner), "no figure printed")
                 cells.append("failed")
                 misses.append(f"{block}, {figure} at {corner}: the run gave no figure ({reason})")
-            elif limit is not None and not limit.met(value):
-                cells.append(f"**{value:.4g}**")
-                misses.append(f"{block}, {figure} at {corner}: {value:.4g} against {limit.text()}"
-                              f" ({limit.row})")
+                continue
+            low, high = value if isinstance(value, tuple) else (value, value)
+            text = f"{low:.4g} to {high:.4g}" if isinstance(value, tuple) else f"{value:.4g}"
+            if bounds and not (within(low, *bounds) and within(high, *bounds)):
+                cells.append(f"**{text}**")
+                misses.append(f"{block}, {figure} at {corner}: {text} against the case bound"
+                              f" {bound_text(*bounds)}")
             else:
-                cells.append(f"{value:.4g}")
-        table.append([block, bench, name, limit.text() if limit else "none"] + cells)
+                cells.append(text)
+        limit = f"{bound_text(*bounds)} (case bound)" if bounds else limits.get(figure, "none")
+        table.append([block, bench, name, limit] + cells)
+    for row, verdict in verdicts.items():
+        if not verdict.startswith("met "):
+            misses.append(f"row {row}, as signoff judged it: {verdict}")
     return table, misses
 
 
@@ -176,7 +174,9 @@ def render(table, misses, corners, run, closing, settings):
         "2 Figures",
         "---------",
         "",
-        f"The table below holds every figure of {run}. A figure in bold misses its limit.",
+        f"The table below holds every figure of {run}. The rows' limits are judged by signoff,",
+        "whose verdicts section 3 quotes where a row was missed. A case figure in bold lies",
+        "outside its case bound.",
         "The netlists simulated were named by the run as follows.",
         "",
     ]
@@ -211,20 +211,21 @@ def main(argv=None):
     parser.add_argument("--out", required=True, type=Path)
     options = parser.parse_args(argv)
 
-    figures, failures, closing = {}, {}, []
+    figures, failures, verdicts, closing = {}, {}, {}, []
     for log in options.logs:
         if not log.is_file():
             raise MeasurementError(f"{log}: no such log")
-        found, failed = read_results(log.read_text())
+        found, failed, judged = read_results(log.read_text())
         figures.update(found)
         failures.update(failed)
+        verdicts.update(judged)
         closing += views(log.read_text())
     if not figures:
         raise MeasurementError("the logs hold no figure")
 
     limits = read_limits([options.config])
     settings = read_corners(options.config, options.corners)
-    table, misses = rows(figures, failures, limits, options.corners)
+    table, misses = rows(figures, failures, verdicts, limits, options.corners)
     options.out.write_text(render(table, misses, options.corners, options.run, closing, settings))
     if misses:
         raise MeasurementError(f"{len(misses)} misses, listed in {options.out}")

@@ -5,7 +5,6 @@
 import argparse
 import re
 import sys
-from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -77,7 +76,7 @@ def parse_device(line):
 def merge(text):
     """The netlist with every group of parallel single fingers as one device."""
     groups = {}
-    body, order = [], []
+    body = []
     count = 0
     for line in logical_lines(text):
         words = line.split()
@@ -94,7 +93,6 @@ def merge(text):
                    tuple(sorted(extra.items())))
             if key not in groups:
                 groups[key] = Group(model, drain, gate, source, bulk, parameters["l"], extra)
-                order.append(key)
                 body.append(key)
             group = groups[key]
             group.widths.append(value(parameters["w"]))
@@ -110,7 +108,7 @@ def merge(text):
     if not groups:
         raise MeasurementError("the netlist holds no MOS device")
     out = []
-    dropped = 0
+    kept = dropped = 0
     for item in body:
         if not isinstance(item, tuple):
             out.append(item)
@@ -122,11 +120,12 @@ def merge(text):
             dropped += 1
             continue
         extra = " ".join(f"{key}={text}" for key, text in group.extra.items())
-        out.append(f"XM{order.index(item)} {group.drain} {group.gate} {group.source} {group.bulk} "
+        kept += 1
+        out.append(f"XM{kept} {group.drain} {group.gate} {group.source} {group.bulk} "
                    f"{group.model} w={spice(sum(group.widths))} l={group.length} ng={len(group.widths)} "
                    + " ".join(f"{key}={spice(group.areas[key])}" for key in AREAS)
                    + (f" {extra}" if extra else ""))
-    return "\n".join(out) + "\n", count, len(groups) - dropped, dropped
+    return "\n".join(out) + "\n", count, kept, dropped
 
 
 # ---- command line -------------------------------------------------------------

@@ -277,23 +277,25 @@ def test_notch_of_one_polygon(tmp_path, capsys):
     assert len(violations(others, "M1.e")) == 1
 
 
+@pytest.mark.parametrize("layer", ["Metal1", "Metal3"])
 @pytest.mark.parametrize("width, run, broken", [
     (10.5, 10.5, True),
     (9.5, 20.0, False),
     (20.0, 9.5, False),
 ])
-def test_metal1_wide_and_long(tmp_path, capsys, width, run, broken):
-    status, figures, others, _ = check(tmp_path, capsys, beside("Metal1", width, 0.5, run))
+def test_wide_and_long(tmp_path, capsys, layer, width, run, broken):
+    level = layer[-1]
+    status, figures, others, _ = check(tmp_path, capsys, beside(layer, width, 0.5, run))
     assert status == (1 if broken else 0)
-    assert len(violations(others, "M1.f")) == (1 if broken else 0)
-    assert not violations(others, "M1.e")
-    assert figures["m1_e_min_space_um"] == pytest.approx(0.5, abs=1e-6)
+    assert len(violations(others, f"M{level}.f")) == (1 if broken else 0)
+    assert not violations(others, f"M{level}.e")
+    assert figures[f"m{level}_e_min_space_um"] == pytest.approx(0.5, abs=1e-6)
     if broken:
-        assert figures["m1_f_min_space_um"] == pytest.approx(0.5, abs=1e-6)
+        assert figures[f"m{level}_f_min_space_um"] == pytest.approx(0.5, abs=1e-6)
     elif width < 10:
-        assert "m1_f_min_space_um: no Metal1 line wider than 10 um" in others
+        assert f"m{level}_f_min_space_um: no {layer} line wider than 10 um" in others
     else:
-        assert any(line.startswith("m1_f_min_space_um: no space below 1.8 um") for line in others)
+        assert any(line.startswith(f"m{level}_f_min_space_um: no space below 1.8 um") for line in others)
 
 
 # ---- Metal2 to Metal5 -------------------------------------------------------
@@ -322,18 +324,6 @@ def test_metal2_limit_is_0_24(tmp_path, capsys):
     status, figures, _, _ = check(tmp_path, capsys, beside("Metal2", 0.5, 0.25, 2.0))
     assert status == 0
     assert figures["m2_e_min_space_um"] == pytest.approx(0.25, abs=1e-6)
-
-
-@pytest.mark.parametrize("width, run, broken", [
-    (10.5, 10.5, True),
-    (9.5, 20.0, False),
-    (20.0, 9.5, False),
-])
-def test_metal3_wide_and_long(tmp_path, capsys, width, run, broken):
-    status, _, others, _ = check(tmp_path, capsys, beside("Metal3", width, 0.5, run))
-    assert status == (1 if broken else 0)
-    assert len(violations(others, "M3.f")) == (1 if broken else 0)
-    assert not violations(others, "M3.e")
 
 
 # ---- TopMetal2 --------------------------------------------------------------

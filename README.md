@@ -71,7 +71,9 @@ Every row has its own substrate or well tie. Rails are 2 um wide, lines
 that carry the tail, folding or output currents 0.5 to 0.6 um, and bias and
 select lines 0.36 um, so that no line carries more than 0.5 mA per um.
 
-The checks of the drawn core are listed below.
+The checks of the drawn core are listed below, with the results of the CI
+run named in section 3. The per-net capacitances are sums of the wiring
+capacitors of Magic's extracted netlist from the same layout.
 
 | Check | Tool | Result |
 |---|---|---|
@@ -86,8 +88,10 @@ merges each group of parallel fingers into one device with ng and summed
 junction areas, keeps all 407 wiring capacitors, and leaves out the five
 dummies whose four terminals sit on one net. The rows simulate that
 netlist, which signoff holds to LVS and to Magic's capacitance. On the
-function bench at tt it ran 1.4 times as long as the schematic core, where
-Magic's own netlist ran 5.8 times as long.
+function bench at tt it ran 1.4 times as long as the schematic core (97 s
+against 69.5 s), where Magic's own netlist ran 5.8 times as long (403 s).
+These timings come from single `signoff sim` runs on this machine, described
+in the failure log (note 6.3).
 
 ## 3 Results
 
