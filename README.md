@@ -106,7 +106,7 @@ The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
-called by `make test` in `.ci/run` on a fresh clone of commit f1d9539,
+called by `make test` in `.ci/run` on a fresh clone of commit f3e959b,
 2026-12-25 (the circuits, layout and benches of this README's commit are
 the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
 worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
@@ -183,7 +183,7 @@ results table. `.ci/run` installs what it uses and calls `make test`.
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
 the folder that holds the locked limits, an empty HOME, 8 cores) took
-28 minutes 10 seconds from start to end. Its test command, `make test`, took 1686 s. Of that,
-`signoff run` on signoff/ota_core.toml took about one minute, and on
-signoff/fujeta.toml 1535 s on the rows and 76 s on the planted faults. The
-target is 30 minutes on 8 cores.
+24 minutes 28 seconds from start to end. Its test command, `make test`,
+took 1463 s. Of that, `signoff run` on signoff/ota_core.toml took about one
+minute, and on signoff/fujeta.toml 1326 s on the rows and 65 s on the
+planted faults. The target is 30 minutes on 8 cores.
