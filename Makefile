@@ -7,16 +7,22 @@ CORE    := signoff/ota_core.toml
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 BENCHES := function settle stability noise stress startup sfdr power rail trim
-SIMRUN  := build/signoff/fujeta.sim.$(subst $(eval) ,+,$(BENCHES))
 
 .PHONY: all typical test unit signoff pending trim-codes crossings clean
 
 all: typical
 
 # ---- macro at typical --------------------------------------------------------
-typical:
-	signoff sim $(CONFIG) $(BENCHES) --corner tt
-	cat $(SIMRUN)/spec/table.md
+# A quick look at tt on the extracted core. The trim search on the first two
+# mismatch samples and a 16-sample SFDR record stand in for the 20 samples and
+# the 64-sample record of the sign-off rows. JOBS=N limits the parallel runs.
+QUICK         := quick/typical.toml
+QUICK_BENCHES := $(filter-out sfdr trim,$(BENCHES)) sfdr_short trim_pair
+QUICK_OUT     := build/signoff/typical
+
+typical: extract
+	signoff sim $(QUICK) $(QUICK_BENCHES) --corner tt --out $(QUICK_OUT) $(if $(JOBS),-j $(JOBS))
+	cat $(QUICK_OUT)/spec/table.md
 
 # ---- crossing corners, outside CI -------------------------------------------
 CROSSINGS       := crossings/crossings.toml
@@ -78,3 +84,39 @@ extract: layout
 
 layout-rules: layout
 	$(PYTHON) -m fujeta.layout_rules build/gds/ota_core.gds --cell ota_core --not-drawn Metal5 TopMetal2
+
+# ---- trim over many parts on the model ----------------------------------------
+.PHONY: trim-population
+trim-population:
+	$(PYTHON) -m fujeta.trim_population --params model/params/tt.txt --parts 1000 --seed 1 \
+	  --offsets tests/cases/trim_transistor_offsets.txt --out build/trim_population
+
+# ---- model --------------------------------------------------------------------
+.PHONY: model-test model-records
+model-test:
+	$(PYTHON) -m pytest -q tests/test_model.py tests/test_model_records.py
+model-records:
+	$(PYTHON) -m fujeta.model_records model/params/*.txt --out doc/model_records.rst
+
+# ---- model parameters, outside CI ---------------------------------------------
+# The model bench runs at every corner and its parameters become the committed
+# files under model/params, for teams that never run the transistors.
+MODEL_CORNERS := tt slow_cold slow_hot fast_hot
+
+.PHONY: model-params datasheet-plots area
+model-params: extract
+	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --out build/model-params
+	$(PYTHON) -m fujeta.model_params build/model-params --corners $(MODEL_CORNERS) --out model/params \
+	  --source "signoff sim at commit $$(git rev-parse --short HEAD), extracted core"
+
+# ---- datasheet ------------------------------------------------------------------
+# RUN names the spec folder of a signoff run of signoff/fujeta.toml, and RUN_NAME
+# the words that each plot prints about it.
+RUN      ?= build/signoff/fujeta/spec
+RUN_NAME ?= signoff run at commit $$(git rev-parse --short HEAD)
+
+datasheet-plots:
+	$(PYTHON) -m fujeta.datasheet_plots $(RUN) --run "$(RUN_NAME)" --out doc/plots
+
+area:
+	$(PYTHON) -m fujeta.area spice/*.spice

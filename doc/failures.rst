@@ -253,3 +253,30 @@ run that made them.
    on one net, which carry the leftover junction areas of their nets, took a
    fifth. Without them it takes 97 s, 1.4 times the schematic. These runs
    shared the machine with up to three other simulations.
+
+7 Model and trim procedure
+==========================
+
+7.1 The input sampled 0.34 ns before the hold edge
+   The model bench's first run at tt stopped, because its ramps through the
+   hold edge gave an aperture delay of -0.340 ns and the model then took only
+   a sampling instant after the edge. The bottom plate lags the input through
+   the 100 ohm source and the bootstrapped switch by more than p1e opens
+   after the clock pin's 50 % point. The model now delays its input by the
+   negative part of the aperture and samples at the edge, so either sign is
+   taken. Without the aperture term the model would miss the transistors by
+   up to 1.45 mV on the record's steepest samples (0.34 ns at 4.27 mV/ns).
+   With it, the same run's samples agree within 0.007 mV (both figures from
+   ``signoff sim`` of the model bench at tt, extracted core).
+
+7.2 Model outputs read a step late
+   The model first updated its outputs on a 0.5 ns grid at the grid instants
+   themselves. A testbench reading at the same instants raced that update
+   and got the previous value, off by up to 0.1 mV. Each update is now made
+   one precision step (1 fs) early with the value of its grid instant.
+
+7.3 Tester lines taken for code requests
+   The trim command first asked for a reading with ``code N``. A tester
+   program matching lines that start with ``code`` also took the result line
+   ``code = 25`` as a request, which the first subprocess test showed. The
+   request is now ``measure code N``, and the result starts with ``trim N``.

@@ -2,10 +2,13 @@
 # rawfile.py                           ngspice raw file reader
 # -----------------------------------------------------------------------------
 
+import mmap
+import os
 import re
 from dataclasses import dataclass, field
 
 import numpy as np
+from spicelib import RawRead
 
 from fujeta import MeasurementError
 
@@ -50,21 +53,15 @@ def read(path, plot=None):
 
 def read_plots(path):
     """Read every plot of an ngspice raw file, binary or ASCII."""
+    source = str(path)
     try:
         with open(path, "rb") as stream:
-            content = stream.read()
+            if os.fstat(stream.fileno()).st_size == 0:
+                raise RawFileError(f"{source}: raw file is empty")
+            with mmap.mmap(stream.fileno(), 0, access=mmap.ACCESS_READ) as content:
+                return _read_mapped(path, content, source)
     except OSError as error:
         raise RawFileError(f"cannot read raw file {path}: {error.strerror}") from error
-    offset = _BLANK.match(content, 0).end()
-    if offset == len(content):
-        raise RawFileError(f"{path}: raw file is empty")
-
-    plots = []
-    while offset < len(content):
-        plot, offset = _read_plot(content, offset, str(path))
-        plots.append(plot)
-        offset = _BLANK.match(content, offset).end()
-    return plots
 
 
 def select(plots, plot, source=""):
@@ -103,90 +100,55 @@ def require(vectors, name, minimum_length=1):
     return values
 
 
-# ---- parsing ----------------------------------------------------------------
+# ---- plots from spicelib ----------------------------------------------------
 
 _BLANK = re.compile(rb"\s*")
 
 
-def _next_line(content, offset, source):
-    end = content.find(b"\n", offset)
-    if end < 0:
-        raise RawFileError(f"{source}: header ends before its data (truncated file)")
+def _read_mapped(path, content, source):
+    if _BLANK.match(content, 0).end() == len(content):
+        raise RawFileError(f"{source}: raw file is empty")
+
+    # Any exception from spicelib is reported as a garbled file, because it
+    # raises whatever its parsing meets (KeyError, ValueError, IndexError).
     try:
-        line = content[offset:end].decode("ascii").rstrip("\r")
-    except UnicodeDecodeError:
-        raise RawFileError(f"{source}: header holds non-text bytes at {offset}") from None
-    return line, end + 1
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        plots = [_plot(data, source) for data in raw.plots]
+    except RawFileError:
+        raise
+    except Exception as error:
+        raise RawFileError(f"{source}: garbled or truncated raw file ({error})") from error
+    if not plots:
+        raise RawFileError(f"{source}: no plot with a complete header")
+    _check_extent(content, raw.plots, source)
+    return plots
 
 
-def _count(header, key, source):
-    if key not in header:
-        raise RawFileError(f"{source}: header lacks '{key}:'")
-    text = header[key].split()[0] if header[key].split() else ""
-    try:
-        value = int(text)
-    except ValueError:
-        raise RawFileError(f"{source}: '{key}: {header[key]}' is not a count") from None
-    if value < 0:
-        raise RawFileError(f"{source}: '{key}: {value}' is negative")
-    return value
-
-
-def _read_plot(content, offset, source):
-    header = {}
-    names = []
-    variables = None
-    while True:
-        line, offset = _next_line(content, offset, source)
-        if variables is not None and len(names) < variables and line.startswith(("\t", " ")):
-            fields = line.split()
-            if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
-                raise RawFileError(f"{source}: garbled variable line '{line.strip()}'")
-            names.append(fields[1].lower())
-            continue
-        if not line.strip():
-            continue
-        key, colon, rest = line.partition(":")
-        if not colon:
-            raise RawFileError(f"{source}: garbled header line '{line}'")
-        key = key.strip()
-        if key in ("Binary", "Values"):
-            break
-        if key == "Variables":
-            variables = _count(header, "No. Variables", source)
-            if rest.strip():
-                raise RawFileError(f"{source}: unexpected text after 'Variables:'")
-            continue
-        header[key] = rest.strip()
-
-    if "Plotname" not in header:
-        raise RawFileError(f"{source}: header lacks 'Plotname:'")
-    variables = _count(header, "No. Variables", source)
-    points = _count(header, "No. Points", source)
-    if len(names) != variables or variables == 0:
-        raise RawFileError(
-            f"{source}: {len(names)} variable lines for 'No. Variables: {variables}'")
-    flags = header.get("Flags", "real").lower().split()
+def _plot(data, source):
+    properties = data.get_raw_properties()
+    names = data.get_trace_names()
+    flags = " ".join(data.flags).lower().split()
     if "unpadded" in flags:
         raise RawFileError(f"{source}: unpadded raw files are not read")
-    complex_data = "complex" in flags
+    if len(names) != data.nVariables or data.nPoints < 1:
+        raise RawFileError(
+            f"{source}: {len(names)} variable lines and {data.nPoints} points for "
+            f"'No. Variables: {data.nVariables}'")
 
-    if key == "Binary":
-        data, offset = _binary_values(content, offset, variables, points, complex_data, source)
-    else:
-        data, offset = _ascii_values(content, offset, variables, points, complex_data, source)
-
-    vectors = Vectors(source, header["Plotname"])
+    vectors = Vectors(source, properties["Plotname"])
     for index, name in enumerate(names):
-        column = data[:, index]
-        if complex_data and index == 0 and not np.any(column.imag):
-            column = column.real
-        column = np.ascontiguousarray(column)
+        column = np.array(data.get_wave(name))
+        if column.size != data.nPoints:
+            raise RawFileError(
+                f"{source}: vector '{name}' has {column.size} of {data.nPoints} points")
+        if index == 0 and np.iscomplexobj(column) and not np.any(column.imag):
+            column = column.real.copy()
+        name = name.lower()
         vectors.setdefault(name, column)
         for alias in _aliases(name):
             vectors.setdefault(alias, column)
-    plot = Plot(header.get("Title", ""), header["Plotname"], " ".join(flags), points, vectors)
-    return plot, offset
+    return Plot(properties.get("Title", ""), properties["Plotname"], " ".join(flags),
+                data.nPoints, vectors)
 
 
 def _aliases(name):
@@ -199,47 +161,37 @@ def _aliases(name):
     return []
 
 
-def _binary_values(content, offset, variables, points, complex_data, source):
-    width = 16 if complex_data else 8
-    size = points * variables * width
-    if len(content) - offset < size:
+# ---- extent check -----------------------------------------------------------
+
+def _check_extent(content, plots, source):
+    """Raise unless the plots that spicelib kept span the whole file.
+
+    spicelib drops a plot whose header lacks its 'Binary:' or 'Values:' line and
+    ignores up to 20 trailing bytes, so a file cut short in a later header would
+    otherwise yield the earlier plots alone.
+    """
+    offset = 0
+    for number, plot in enumerate(plots):
+        offset = _BLANK.match(content, offset).end()
+        header = ("\n".join(plot.header) + "\n").encode("utf-8")
+        if content[offset:offset + len(header)] != header:
+            raise RawFileError(f"{source}: header of plot {number} is garbled")
+        offset += len(header)
+        if plot.raw_type == "binary:":
+            width = 16 if "complex" in " ".join(plot.flags).lower() else 8
+            offset += plot.nPoints * plot.nVariables * width
+            continue
+        end = content.find(b"\nTitle:", offset)
+        end = len(content) if end < 0 else end + 1
+        tokens = content[offset:end].split()
+        if len(tokens) != plot.nPoints * (plot.nVariables + 1):
+            raise RawFileError(
+                f"{source}: plot {number} holds {len(tokens)} ASCII values, "
+                f"{plot.nPoints * (plot.nVariables + 1)} expected (garbled file)")
+        offset = end
+    if offset > len(content):
+        raise RawFileError(f"{source}: binary data ends early (truncated file)")
+    rest = content[offset:]
+    if rest.strip():
         raise RawFileError(
-            f"{source}: binary data holds {len(content) - offset} bytes, "
-            f"{size} expected for {points} points of {variables} vectors (truncated file)")
-    raw = np.frombuffer(content, dtype="<f8", count=size // 8, offset=offset)
-    if complex_data:
-        raw = raw[0::2] + 1j * raw[1::2]
-    return raw.reshape(points, variables), offset + size
-
-
-def _ascii_values(content, offset, variables, points, complex_data, source):
-    end = content.find(b"\nTitle:", offset)
-    end = len(content) if end < 0 else end + 1
-    try:
-        tokens = content[offset:end].decode("ascii").split()
-    except UnicodeDecodeError:
-        raise RawFileError(f"{source}: ASCII values hold non-text bytes") from None
-    needed = points * (variables + 1)
-    if len(tokens) != needed:
-        raise RawFileError(
-            f"{source}: {len(tokens)} ASCII values, {needed} expected for {points} points "
-            f"of {variables} vectors (truncated or garbled file)")
-    table = np.array(tokens, dtype=object).reshape(points, variables + 1)
-    for index, token in enumerate(table[:, 0]):
-        if token != str(index):
-            raise RawFileError(f"{source}: ASCII point {index} is labelled '{token}'")
-    try:
-        if complex_data:
-            data = np.array([[_complex(value) for value in row] for row in table[:, 1:]])
-        else:
-            data = table[:, 1:].astype(float)
-    except ValueError as error:
-        raise RawFileError(f"{source}: garbled ASCII value ({error})") from None
-    return data.reshape(points, variables), end
-
-
-def _complex(token):
-    real, comma, imaginary = token.partition(",")
-    if not comma:
-        raise ValueError(f"'{token}' is not a complex pair")
-    return complex(float(real), float(imaginary))
+            f"{source}: {len(rest)} bytes after the last complete plot (truncated or garbled file)")

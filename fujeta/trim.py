@@ -2,12 +2,25 @@
 # trim.py                              production offset trim search
 # -----------------------------------------------------------------------------
 
+import argparse
 import math
+import re
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from fujeta import MeasurementError
+from fujeta import MeasurementError, command_line, figure_line
+from fujeta.model import TrimReader
+
+# Codes above 32 inject into foldp, which raises outp - outn.
+SLOPE_SIGN = 1
+
+# The DAC spans about 25 mV either way, so a reading beyond this bound comes
+# from a broken part or a broken tester contact, not from an offset to trim.
+LIMIT_MV = 100.0
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 
 @dataclass(frozen=True)
@@ -80,3 +93,112 @@ def search(read, codes=64, start=32, readings=7, slope_sign=-1):
 
     return TrimResult(code=chosen, offset_mv=taken[chosen], offset_before_mv=taken[start],
                       readings=tuple(order), step_mv=step)
+
+
+# ---- production procedure ---------------------------------------------------
+
+def pins(code):
+    """Pin pattern trim5..trim0 of a code."""
+    return format(code, "06b")
+
+
+def bounded(read, limit_mv=LIMIT_MV):
+    """read(code) that fails on a reading whose magnitude exceeds limit_mv."""
+    limit_mv = float(limit_mv)
+    if not (math.isfinite(limit_mv) and limit_mv > 0.0):
+        raise MeasurementError(f"reading bound must be a positive number of mV, got {limit_mv}")
+
+    def reading(code):
+        value = _checked(code, read(code))
+        if abs(value) > limit_mv:
+            raise MeasurementError(
+                f"offset reading at code {code} is {value:.6g} mV, "
+                f"beyond the {limit_mv:g} mV bound of a working part and tester")
+        return value
+
+    return reading
+
+
+def trim_part(read, limit_mv=LIMIT_MV):
+    """Production search of one part with this macro's slope sign."""
+    return search(bounded(read, limit_mv), slope_sign=SLOPE_SIGN)
+
+
+def report(result):
+    """Result lines: the code and its pins, then the figures."""
+    return [
+        f"trim {result.code} pins {pins(result.code)}",
+        figure_line("offset_before_mv", result.offset_before_mv),
+        figure_line("offset_after_mv", result.offset_mv),
+        figure_line("code", result.code),
+        figure_line("step_mv", result.step_mv),
+        figure_line("readings", len(result.readings)),
+    ]
+
+
+# ---- readers ----------------------------------------------------------------
+
+class Tester:
+    """read(code) over a tester's line exchange: `measure code N` out, one number in mV back."""
+
+    def __init__(self, answers, requests):
+        self.answers = answers
+        self.requests = requests
+
+    def __call__(self, code):
+        try:
+            self.requests.write(f"measure code {code}\n")
+            self.requests.flush()
+        except OSError as error:
+            raise MeasurementError(
+                f"tester closed the exchange before code {code} was asked ({error})") from None
+
+        line = self.answers.readline()
+        if not line:
+            raise MeasurementError(f"tester closed the exchange before answering code {code}")
+        if not line.endswith("\n"):
+            raise MeasurementError(f"answer at code {code} is cut short, {line!r} has no line end")
+        text = line.strip()
+        if not NUMBER.fullmatch(text):
+            raise MeasurementError(f"answer at code {code} is not a number: {text!r}")
+        return float(text)
+
+
+def exchange(answers, requests, limit_mv=LIMIT_MV):
+    """Trim one part over a tester's line exchange and return the result lines."""
+    return report(trim_part(Tester(answers, requests), limit_mv))
+
+
+def model_trim(params, part_offset_mv=0.0, limit_mv=LIMIT_MV):
+    """Trim the macro's model with a part offset and return the result lines."""
+    with TrimReader(params, part_offset_mv=part_offset_mv) as reader:
+        return report(trim_part(reader.read, limit_mv))
+
+
+# ---- command line -----------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m fujeta.trim",
+        description="Find a part's trim code over a tester's exchange or on the macro's model.")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--tester", action="store_true",
+                        help="write `measure code N` lines on standard output and read "
+                             "each offset in mV from standard input")
+    source.add_argument("--model", metavar="PARAMS", help="corner parameter file of the model")
+    parser.add_argument("--part-offset-mv", type=float,
+                        help="part offset before trim, added to the corner's own")
+    parser.add_argument("--limit-mv", type=float, default=LIMIT_MV,
+                        help="largest reading magnitude accepted; the DAC spans about 25 mV, "
+                             "so more means a broken part or tester (default %(default)g)")
+    args = parser.parse_args(argv)
+
+    if args.tester:
+        if args.part_offset_mv is not None:
+            parser.error("--part-offset-mv goes with --model")
+        return exchange(sys.stdin, sys.stdout, args.limit_mv)
+    return model_trim(args.model, args.part_offset_mv or 0.0, args.limit_mv)
+
+
+if __name__ == "__main__":
+    sys.exit(command_line(main, program="fujeta.trim"))

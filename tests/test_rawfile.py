@@ -124,7 +124,7 @@ def test_empty_missing_and_garbled_files_fail(tmp_path):
     path = write_raw(tmp_path / "a.raw", [("Transient Analysis", WAVE)])
     content = path.read_bytes()
     path.write_bytes(content.replace(b"No. Points: 11", b"No. Points: many"))
-    with pytest.raises(RawFileError, match="not a count"):
+    with pytest.raises(RawFileError, match="garbled"):
         rawfile.read(path)
     path.write_bytes(content.replace(b"No. Variables: 3", b"No. Variables: 4"))
     with pytest.raises(RawFileError):
@@ -132,6 +132,28 @@ def test_empty_missing_and_garbled_files_fail(tmp_path):
     path.write_bytes(b"this is not a raw file\n" * 4)
     with pytest.raises(RawFileError):
         rawfile.read(path)
+
+
+def test_cut_in_a_later_header_fails(tmp_path):
+    noise = {"frequency": np.logspace(3, 6, 4), "onoise_spectrum": np.full(4, 1e-8)}
+    path = write_raw(tmp_path / "two.raw", [("Transient Analysis", WAVE),
+                                            ("Noise Spectral Density Curves", noise)])
+    content = path.read_bytes()
+    second = content.find(b"Title:", 1)
+    for end in (second + 10, content.find(b"Variables:", second), len(content) - 1):
+        path.write_bytes(content[:end])
+        with pytest.raises(RawFileError, match="truncated"):
+            rawfile.read(path)
+
+
+def test_trailing_bytes_fail(tmp_path):
+    path = write_raw(tmp_path / "a.raw", [("Transient Analysis", WAVE)])
+    content = path.read_bytes()
+    path.write_bytes(content + b"Title: * cut\n")
+    with pytest.raises(RawFileError, match="after the last complete plot"):
+        rawfile.read(path)
+    path.write_bytes(content + b"\n\n")
+    assert np.array_equal(rawfile.read(path)["out"], WAVE["V(OUT)"])
 
 
 # ---- ASCII ------------------------------------------------------------------
@@ -142,6 +164,13 @@ def test_ascii_matches_binary(tmp_path):
                                     binary=False))
     for name in ("time", "out", "xdut.net1"):
         assert np.allclose(ascii_[name], binary[name], rtol=1e-14, atol=1e-300)
+
+
+def test_extra_ascii_point_fails(tmp_path):
+    path = write_raw(tmp_path / "a.raw", [("Transient Analysis", WAVE)], binary=False)
+    path.write_bytes(path.read_bytes() + b" 11\t1.1e-06\n\t2.2\n\t0.5\n\n")
+    with pytest.raises(RawFileError, match="44 expected"):
+        rawfile.read(path)
 
 
 # ---- real ngspice output ----------------------------------------------------
@@ -174,3 +203,41 @@ def test_ngspice_rc_charge(tmp_path):
     assert time[-1] == pytest.approx(5e-6)
     assert np.max(np.abs(binary["out"] - expected)) < 1e-4
     assert np.allclose(ascii_["v(out)"], binary["v(out)"], rtol=1e-12, atol=1e-15)
+
+
+RC_AC_DECK = """* rc low pass
+V1 in 0 dc 0 ac 1
+R1 in out 1k
+C1 out 0 1n
+.control
+set num_threads=1
+ac dec 10 1k 10meg
+write rc_ac.raw v(out)
+noise v(out) V1 dec 10 1k 10meg
+setplot previous
+set appendwrite
+write rc_ac.raw onoise_spectrum
+.endc
+.end
+"""
+
+
+def test_ngspice_rc_ac_and_noise(tmp_path):
+    (tmp_path / "rc_ac.sp").write_text(RC_AC_DECK)
+    run = subprocess.run(["ngspice", "-b", "rc_ac.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, check=False)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    ac, noise = rawfile.read_plots(tmp_path / "rc_ac.raw")
+    assert (ac.name, ac.flags, noise.name) == ("AC Analysis", "complex",
+                                               "Noise Spectral Density Curves")
+    frequency = rawfile.require(ac.vectors, "frequency", 41)
+    expected = 1.0 / (1.0 + 2j * np.pi * frequency * 1e-6)
+    assert np.max(np.abs(ac.vectors["out"] - expected)) < 1e-6
+    with pytest.raises(RawFileError, match="complex"):
+        rawfile.require(ac.vectors, "out")
+
+    # Thermal noise of 1 kohm at 27 C, shaped by the same pole
+    density = rawfile.require(noise.vectors, "onoise_spectrum", 41)
+    floor = np.sqrt(4.0 * 1.380649e-23 * 300.15 * 1e3)
+    assert np.allclose(density, floor * np.abs(expected), rtol=1e-3)

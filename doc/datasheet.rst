@@ -1,0 +1,394 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst                      Fujeta track-and-hold datasheet
+.. ---------------------------------------------------------------------------
+
+==========================================
+Fujeta trimmed track-and-hold, datasheet
+==========================================
+
+1 Description
+=============
+
+Fujeta is a fully differential track-and-hold macro on IHP SG13G2 that
+drives the 12-bit SAR ADC of a microcontroller at 1 MS/s. It runs from a
+single 3.0 to 3.6 V supply over -40 to 125 C and uses sg13_hv MOS devices
+only. A flip-around hold loop places each 2 pF cap_cmim sampling capacitor
+across a PMOS-input folded-cascode OTA, so the held output equals the
+sampled input without a capacitor ratio. The OTA offset is removed once in
+production by a 6-bit current DAC that injects into the OTA folding nodes.
+Its code is a static pin word, found by a binary search on the
+shorted-input held output (section 5).
+
+The clock's high phase tracks the input on the sampling capacitors'
+bottom plates while the OTA outputs are shorted at the common mode. The
+falling edge holds. The top-plate switch opens first and fixes the sampling
+instant, and after a non-overlap gap each bottom plate is flipped onto the
+OTA output of its own side. The outputs therefore start every hold phase
+from the common mode and settle to the held value well within the 400 ns
+that the ADC waits.
+
+The macro contains no synthesised logic. The kit's standard cells are
+1.2 V cells and the macro has only the 3.0 to 3.6 V supply, so the clock
+generator and the trim decoder are hv transistor circuits, simulated with
+the rest of the macro in ngspice. No OpenROAD flow applies to the macro.
+
+2 Pins
+======
+
+The pins and their levels are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Level and function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+   * - inp, inn
+     - analog input
+     - 3.2 Vpp differential full scale around a common mode of vdd/2
+   * - outp, outn
+     - analog output
+     - held output around vdd/2, for a load of 2 pF per side (the ADC's
+       capacitor array)
+   * - clk
+     - digital input
+     - 1 MHz, vdd levels, high tracks and the falling edge holds
+   * - iref
+     - analog input
+     - 10 uA forced into the macro from the system's reference
+   * - trim5 to trim0
+     - digital inputs
+     - static offset-binary trim code, vdd levels; each pin is about
+       1.2 Mohm to vss and draws up to 5 uA when high
+
+3 Operating conditions
+======================
+
+Every figure of section 4 holds under the conditions below, at the corners
+of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply
+     - 3.0 to 3.6 V
+   * - temperature
+     - -40 to 125 C
+   * - sample rate
+     - 1 MS/s, 50 % duty cycle, clock edges of 1 ns through 100 ohm
+   * - input source
+     - 100 ohm per side
+   * - load
+     - 2 pF per side
+   * - reference current
+     - 10 uA
+
+4 Performance
+=============
+
+The figures below come from ``signoff run`` on signoff/fujeta.toml and
+signoff/ota_core.toml in the CI run named in section 10. The corners are tt
+(typical, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V,
+125 C) and fast_hot (ff, 3.6 V, 125 C), the last three with the kit's
+slow or fast resistors and capacitors. The OTA core is simulated from its
+extracted layout and every other block from its schematic with estimated
+wire loads. Limits are the specification's, except the own rows, whose
+bounds are the datasheet's and are marked so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst (corner)
+     - View
+   * - held error on a full-scale staircase, 8 levels
+     - at most 5 mV
+     - 0.347 mV
+     - 0.443 mV (fast_hot)
+     - extracted core
+   * - settling error 400 ns after the hold edge, 3.2 Vpp step
+     - at most 0.5 mV
+     - 0.001 mV
+     - 0.003 mV (slow_hot)
+     - extracted core
+   * - phase margin, differential hold loop
+     - at least 60 deg
+     - 81.3 deg
+     - 80.7 deg (slow_cold)
+     - extracted core
+   * - phase margin, common-mode loop
+     - at least 60 deg
+     - 88.4 deg
+     - 88.4 deg (slow_cold)
+     - extracted core
+   * - held-output noise, track plus hold, at 125 C (estimate from .noise)
+     - at most 200 uV rms
+     - 141.5 uV
+     - 147.5 uV (fast_hot)
+     - extracted core
+   * - largest gate-source, gate-drain or drain-source voltage
+     - at most 3.6 V
+     - 3.217 V
+     - 3.509 V (fast_hot)
+     - extracted core
+   * - start-up, 90 % supply to the first sample that stays within 5 mV
+     - at most 20 us
+     - 1.0005 us
+     - 1.0005 us (every corner)
+     - extracted core
+   * - SFDR, 64-sample record, 3.0 Vpp at 453.125 kHz
+     - at least 66 dB (72 dB stretch)
+     - 107.3 dB
+     - 101.3 dB (slow_hot)
+     - extracted core
+   * - supply current at 1 MS/s
+     - at most 0.8 mA
+     - 0.343 mA
+     - tt only
+     - extracted core
+   * - offset after trim, 20 mismatch samples
+     - at most 0.6 mV
+     - 0.020 to 0.460 mV
+     - tt only
+     - extracted core
+   * - offset with the 27 C code held, 3.0/3.6 V and -40/125 C
+     - at most 4 mV
+     - 0.385 to 1.946 mV
+     - tt only
+     - extracted core
+   * - trim code distance from the nearer end of the range
+     - at least 1 code
+     - 25 to 31 codes
+     - tt only
+     - extracted core
+   * - trim step, codes 16 and 48 (own row)
+     - 0.7 to 0.9 mV
+     - 0.817 mV
+     - tt only
+     - extracted core
+   * - trim span, code 63 less code 0 (own row)
+     - at least 45 mV
+     - 51.8 mV
+     - tt only
+     - extracted core
+   * - model against transistors, largest difference on the SFDR record
+     - at most 1 mV
+     - 0.007 mV
+     - tt only
+     - model and extracted core
+
+The sampling switch's gate-to-bulk voltage, which reaches the input plus
+the supply while its channel shields the oxide, is 5.23 V at tt. The
+specification reports it and binds no limit to it.
+
+5 Offset and trim
+=================
+
+5.1 Offset
+----------
+
+The 20 mismatch samples of the trim bench at tt gave offsets before trim
+from -3.55 to +5.41 mV (mean 1.02 mV, standard deviation 2.56 mV) and
+after trim from 0.020 to 0.460 mV in magnitude. With the 27 C code held,
+the largest offset over 3.0 and 3.6 V and -40 and 125 C was 1.946 mV.
+
+.. image:: plots/trim_offsets.png
+
+5.2 Trim code
+-------------
+
+The code is offset-binary on trim5 (most significant) to trim0. Code 32
+(100000) injects nothing, each code above it raises outp - outn by one step
+of 0.817 mV at tt, and each code below it lowers it by the same step. Code
+0 gives -26.3 mV and code 63 gives +25.5 mV at tt (trim_step bench). The
+step tracks the OTA's transconductance, so it grows with temperature, and
+a code found at 27 C moves the offset at the other temperatures by the
+amounts of section 5.1.
+
+.. image:: plots/trim_transfer.png
+
+5.3 Trim flow
+-------------
+
+The code is found at 27 C and 3.3 V with the inputs shorted to the common
+mode (vdd/2) and the clock running. A reading is the differential held
+output, outp - outn, 400 ns after a hold edge, in mV. The search takes at
+most seven readings:
+
+1. Set code 32 and read. This reading is the offset before trim, and
+   trim5 stays high if it is below zero.
+2. For each bit from trim4 down to trim0, set the bits decided so far
+   with this bit high and read. Keep the bit high if the reading is below
+   zero.
+3. The search has now bracketed the zero crossing between the code it
+   ended on and the next code up. Read whichever of the two has not been
+   read (at most one more reading).
+4. Program the code of the smaller reading magnitude. Its reading is the
+   offset after trim.
+
+A reading of more than 100 mV in magnitude, a missing reading or one that
+is not a number stops the flow with an error that names the code, because
+the DAC spans about 25 mV either way and a larger reading comes from a
+broken part or tester contact.
+
+The flow is ``python3 -m fujeta.trim``. With ``--tester`` it asks a tester
+for each reading over a line exchange on its standard input and output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - Line
+     - Meaning
+   * - trim command
+     - ``measure code N``
+     - set code N (0 to 63) and return the reading
+   * - tester
+     - a number, for example ``-1.638``
+     - the reading in mV, one line
+   * - trim command
+     - ``trim N pins BBBBBB``
+     - the code to program and its pins trim5 to trim0, then
+       ``offset_before_mv``, ``offset_after_mv`` (signed), ``code``,
+       ``step_mv`` and ``readings`` as ``name = value`` lines
+
+On an error the command writes one line starting ``fujeta.trim: error:``
+to its standard error, writes no result line, and exits with 1. With
+``--model PARAMS --part-offset-mv X`` the same flow reads the model of
+section 9 instead of a tester.
+
+5.4 Trim over many parts on the model
+-------------------------------------
+
+``make trim-population`` trims 1,000 parts of the model at the tt
+parameters, with part offsets drawn (seed 1) from a normal distribution of
+the mean and standard deviation of the 20 transistor offsets of section
+5.1. Its results are below. The model's step is linear and exact, so
+these figures show the search and the step size, not the DAC's own
+nonlinearity, which the transistor samples of section 5.1 include.
+
+POPULATION
+
+6 Supply current
+================
+
+The average supply current at 3.3 V, 27 C, typical process and 1 MS/s is
+0.343 mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
+The reference current comes on top of it, and a high trim pin draws up to
+5 uA more.
+
+7 Area
+======
+
+The OTA core with its trim cells is drawn, and its area comes from its
+layout. The other blocks are schematics, and their areas are estimates.
+``make area`` (``fujeta.area``) sums the drawn area of each device (w times
+l of every MOS device, capacitor and resistor) of each block, and the
+estimate multiplies these sums by a factor for each kind of device. The
+transistor factor, 5.0, is the drawn core's area over its own device sum
+(18,385 um2 over 3,677 um2). Capacitors (cap_cmim and the rail's MOS
+reservoir) are taken at 1.3 times their area and resistors at 2.0 times,
+for their spacing and contacts. These two factors are assumptions, not
+measurements.
+
+AREA
+
+8 Curves
+========
+
+Each plot below is drawn by ``make datasheet-plots`` (``fujeta.datasheet_plots``)
+from the output folders of the CI run named in section 10, and names that
+run in its footer.
+
+8.1 Held-output spectrum at tt
+------------------------------
+
+.. image:: plots/spectrum_tt.png
+
+8.2 Settling of the full-scale step at tt
+-----------------------------------------
+
+.. image:: plots/settling_tt.png
+
+8.3 Model against transistors at tt
+-----------------------------------
+
+.. image:: plots/model_agreement_tt.png
+
+8.4 Layout of the OTA core
+--------------------------
+
+.. image:: ota_core_layout.png
+
+9 Model
+=======
+
+9.1 Equations
+-------------
+
+``model/fujeta.sv`` is a real-number SystemVerilog model for Icarus Verilog
+(``iverilog -g2012``). Its ports are those of the macro without supply and
+reference: ``inp``, ``inn``, ``outp`` and ``outn`` are ``real``, ``clk``
+is ``logic`` and ``trim`` is ``logic [5:0]``. On the falling clock edge it
+samples x = inp - inn at the edge plus the aperture delay and computes the
+held value
+
+   v = gain x + cubic x^3 + offset + (code - 32) step
+
+In hold the differential output moves from the common mode toward v with
+the settling time constant, and in track it returns to the common mode
+with the same constant. The outputs are vdd/2 plus and minus half the
+differential output. An unknown clock, trim bit or input makes the held
+value NaN until the next valid sample.
+
+9.2 Parameters
+--------------
+
+The model reads one parameter file a corner, named by its ``PARAMS``
+string parameter or by ``+fujeta_params=FILE``. The files under
+model/params are generated by ``make model-params`` from the model bench's
+own transistor runs at each corner, on the extracted core. The model bench
+measures gain, cubic term and offset from nine held levels over the full
+scale, the aperture delay from two 4 mV/ns ramps through zero at the hold
+edge, the settling time constant from the time at which a full-scale step
+stays within 1 % of its final value, and the trim step from codes 16 and
+48. The values are listed below.
+
+PARAMS
+
+The aperture delay is negative: the sample reflects the input about
+0.3 ns before the clock pin's 50 % point, because the bottom plate lags
+the input through the source and the bootstrapped switch by more than the
+top-plate switch opens late. The time constant is an equivalent one. The
+transistor output slews first and settles linearly later, and the model's
+single exponential reaches the 1 % band at the same time.
+
+9.3 Agreement
+-------------
+
+The model bench runs the SFDR bench's record on the transistors and the
+model on the same record, and compares the 64 held samples. The largest
+difference at tt is in section 4, and the plot in section 8.3 shows every
+sample.
+
+9.4 Long records on the model
+-----------------------------
+
+Records too long for transistor runs use the model. ``make model-records``
+runs a 1,024-sample coherent spectrum and a 256-level full-scale staircase
+on each corner's parameters. The document Model records holds its table,
+and the figures are the model's, not the transistors'.
+
+RECORDS
+
+10 Runs
+=======
+
+RUNS

@@ -1,0 +1,113 @@
+# -----------------------------------------------------------------------------
+# test_model_bench.py                  model parameter measurements
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from fujeta import MeasurementError
+from fujeta import model_bench
+
+LEVELS = np.linspace(-1.6, 1.6, 9)
+
+
+# ---- transfer fit -----------------------------------------------------------
+
+def test_fit_recovers_gain_cubic_offset():
+    held = 0.9995 * LEVELS - 2e-4 * LEVELS ** 3 + 3e-4
+    gain, cubic, offset, residual = model_bench.fit_transfer(LEVELS, held)
+    assert gain == pytest.approx(0.9995, abs=1e-9)
+    assert cubic == pytest.approx(-2e-4, abs=1e-9)
+    assert offset == pytest.approx(3e-4, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_fit_residual_shows_an_even_term():
+    held = LEVELS + 1e-3 * LEVELS ** 2
+    *_, residual = model_bench.fit_transfer(LEVELS, held)
+    assert residual > 1e-4
+
+
+def test_fit_of_an_inverted_output_fails():
+    with pytest.raises(MeasurementError, match="does not follow"):
+        model_bench.fit_transfer(LEVELS, -LEVELS)
+
+
+@pytest.mark.parametrize("held", [LEVELS[:3], np.append(LEVELS[:-1], np.nan)])
+def test_fit_of_short_or_garbled_levels_fails(held):
+    inputs = LEVELS[:held.size]
+    with pytest.raises(MeasurementError):
+        model_bench.fit_transfer(inputs, held)
+
+
+# ---- aperture delay ---------------------------------------------------------
+
+def test_aperture_from_two_ramps():
+    slope, gain, delay, offset = 4e6, 0.999, 2.5e-9, 3e-4
+    rising = gain * slope * delay + offset
+    falling = -gain * slope * delay + offset
+    assert model_bench.aperture_delay(rising, falling, slope, gain) == pytest.approx(delay)
+
+
+def test_aperture_with_ramps_swapped_is_negative():
+    assert model_bench.aperture_delay(-0.01, 0.01, 4e6, 1.0) == pytest.approx(-2.5e-9)
+
+
+def test_aperture_with_a_bad_slope_fails():
+    with pytest.raises(MeasurementError):
+        model_bench.aperture_delay(0.01, -0.01, 0.0, 1.0)
+
+
+# ---- settling ---------------------------------------------------------------
+
+def exponential(final, tau, start, edge=1e-6, end=3e-6, points=20001):
+    time = np.linspace(0.0, end, points)
+    value = np.where(time < start, 0.0, final * (1.0 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+@pytest.mark.parametrize("final", [1.6, -1.6])
+def test_settling_time_of_an_exponential(final):
+    time, value = exponential(final, 20e-9, 1.003e-6)
+    settle = model_bench.settling_time(time, value, 1e-6, 2.9e-6)
+    assert settle == pytest.approx(3e-9 + 20e-9 * math.log(100.0), rel=1e-3)
+
+
+def test_time_constant_from_the_sampling_instant():
+    time, value = exponential(1.6, 20e-9, 1.003e-6)
+    settle = model_bench.settling_time(time, value, 1e-6, 2.9e-6)
+    assert model_bench.time_constant(settle, 3e-9) == pytest.approx(20e-9, rel=1e-3)
+
+
+def test_settling_takes_the_last_exit_from_the_band():
+    time, value = exponential(1.6, 20e-9, 1.003e-6)
+    value = value + np.where((time > 1.3e-6) & (time < 1.31e-6), 0.1, 0.0)
+    settle = model_bench.settling_time(time, value, 1e-6, 2.9e-6)
+    assert settle == pytest.approx(0.31e-6, abs=1e-9)
+
+
+def test_unsettled_output_fails():
+    time = np.array([0.0, 1e-6, 1.5e-6, 2e-6, 2.1e-6])
+    value = np.array([0.0, 0.0, 1.6, 1.6, 3.2])
+    with pytest.raises(MeasurementError, match="not settled"):
+        model_bench.settling_time(time, value, 1e-6, 2.05e-6)
+
+
+def test_settling_before_the_sampling_instant_fails():
+    with pytest.raises(MeasurementError, match="not later"):
+        model_bench.time_constant(2e-9, 3e-9)
+
+
+# ---- printed values ---------------------------------------------------------
+
+def test_printed_takes_the_last_value():
+    text = "step_mv = 0.5\nother = 1\nstep_mv = 8.17e-01\n"
+    assert model_bench.printed(text, "step_mv", "run") == pytest.approx(0.817)
+
+
+@pytest.mark.parametrize("text", ["", "step_mv = nan\n", "step_mv = abc\n"])
+def test_printed_missing_or_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        model_bench.printed(text, "step_mv", "run")

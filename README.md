@@ -9,6 +9,10 @@ capacitor ratio. The OTA offset is removed in production by a 6-bit current
 DAC that injects into the OTA folding nodes, with its code found by a binary
 search on the shorted-input held output.
 
+The datasheet (doc/datasheet.rst) is the document for integrators: pins,
+operating conditions, results, the trim flow, area, the real-number model
+and the main curves.
+
 ## 1 Block diagram
 
 ```
@@ -45,6 +49,17 @@ current sources, cascodes and steering switches, so that the trim units are
 drawn among the tail units. `spice/trim_decoder.spice` holds the decoder and
 its pin dividers. The rail's feedback divider has its top on the port sense,
 so that the rail's loop can be opened in a testbench.
+
+The macro has no synthesised logic. The kit's standard cells are 1.2 V
+cells and the macro has only the 3.0 to 3.6 V supply, so the clock
+generator and the trim decoder are hv transistor circuits in SPICE, and no
+OpenROAD flow applies.
+
+`model/fujeta.sv` is a real-number SystemVerilog model of the macro for
+Icarus Verilog, with one parameter file a corner under `model/params`,
+generated from the model bench's transistor runs. `python3 -m fujeta.trim`
+is the production trim procedure, which reads a tester over a line
+exchange or reads the model. The datasheet describes both.
 
 ## 2 Drawn core
 
