@@ -274,7 +274,36 @@ the mean and standard deviation of the 20 transistor offsets of section
 these figures show the search and the step size, not the DAC's own
 nonlinearity, which the transistor samples of section 5.1 include.
 
-POPULATION
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - parts
+     - 1,000
+   * - offset before trim, mean and standard deviation drawn from
+     - 1.02 mV and 2.56 mV
+   * - offset before trim, range of the drawn parts
+     - -8.05 to +10.60 mV
+   * - offset after trim, largest magnitude
+     - 0.408 mV
+   * - offset after trim, 99th percentile of magnitude
+     - 0.404 mV
+   * - offset after trim, mean and standard deviation
+     - -0.005 mV and 0.232 mV
+   * - parts above the 0.6 mV limit
+     - 0
+   * - parts whose code reached 0 or 63
+     - 0
+   * - codes used
+     - 22
+   * - most readings on one part
+     - 6
+
+The search used six readings on every part, because the seventh is taken
+only when neither code of the final pair has been read. The run took 54 s
+on this machine and writes the count of parts at each code to
+build/trim_population/codes.csv.
 
 6 Supply current
 ================
@@ -296,9 +325,68 @@ transistor factor, 5.0, is the drawn core's area over its own device sum
 (18,385 um2 over 3,677 um2). Capacitors (cap_cmim and the rail's MOS
 reservoir) are taken at 1.3 times their area and resistors at 2.0 times,
 for their spacing and contacts. These two factors are assumptions, not
-measurements.
+measurements. The device sums and areas of the blocks are listed below.
 
-AREA
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Transistors (um2)
+     - Capacitors (um2)
+     - Resistors (um2)
+     - Area (um2)
+     - Source
+   * - ota_core (with trim cells)
+     - 3,677
+     - 0
+     - 0
+     - 18,385
+     - drawn layout
+   * - sampler (with both bootstrapped switches)
+     - 248
+     - 5,261
+     - 37
+     - 8,150
+     - estimate
+   * - switch_rail
+     - 108
+     - 28,000
+     - 925
+     - 38,790
+     - estimate
+   * - bias_gen
+     - 458
+     - 3,832
+     - 267
+     - 7,810
+     - estimate
+   * - trim_decoder
+     - 30
+     - 0
+     - 1,119
+     - 2,390
+     - estimate
+   * - clock_gen
+     - 126
+     - 413
+     - 0
+     - 1,160
+     - estimate
+   * - cmfb
+     - 8
+     - 467
+     - 0
+     - 650
+     - estimate
+   * - macro
+     -
+     -
+     -
+     - about 77,300 (0.077 mm2)
+     - drawn core plus estimates
+
+The switch rail's MOS reservoir (seven 400u/10u devices, 123 pF) takes half
+of the macro. Its size is set by the rail's ripple budget.
 
 8 Curves
 ========
@@ -359,9 +447,54 @@ measures gain, cubic term and offset from nine held levels over the full
 scale, the aperture delay from two 4 mV/ns ramps through zero at the hold
 edge, the settling time constant from the time at which a full-scale step
 stays within 1 % of its final value, and the trim step from codes 16 and
-48. The values are listed below.
+48. The values are listed below, from ``make model-params`` run once on the
+circuits of commit 638e577 (``signoff sim`` of the model bench at the four
+corners). The specification holds the agreement at tt only, where CI
+measures it again. The other corners' agreement comes from that one run.
 
-PARAMS
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gain (V/V)
+     - 0.999809
+     - 0.999824
+     - 0.999819
+     - 0.999765
+   * - cubic term (1/V2)
+     - -8.6e-6
+     - -10.2e-6
+     - -16.5e-6
+     - -14.4e-6
+   * - offset (mV)
+     - 0.006
+     - 0.005
+     - 0.004
+     - 0.007
+   * - settling time constant (ns)
+     - 12.05
+     - 12.62
+     - 14.13
+     - 11.75
+   * - trim step (mV)
+     - 0.817
+     - 0.712
+     - 1.006
+     - 1.003
+   * - aperture delay (ns)
+     - -0.340
+     - -0.598
+     - -1.636
+     - -0.270
+   * - largest difference from the transistors on the SFDR record (mV)
+     - 0.007
+     - 0.011
+     - 0.042
+     - 0.007
 
 The aperture delay is negative: the sample reflects the input about
 0.3 ns before the clock pin's 50 % point, because the bottom plate lags
@@ -384,9 +517,34 @@ sample.
 Records too long for transistor runs use the model. ``make model-records``
 runs a 1,024-sample coherent spectrum and a 256-level full-scale staircase
 on each corner's parameters. The document Model records holds its table,
-and the figures are the model's, not the transistors'.
+and the figures are the model's, not the transistors'. The run for this
+datasheet used the parameter files of section 9.2, and its results are
+below.
 
-RECORDS
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SFDR, 1,024 samples at 463/1024 MHz
+     - INL, 256 levels
+   * - tt
+     - 106.3 dB
+     - 0.014 mV (0.018 LSB)
+   * - slow_cold
+     - 104.8 dB
+     - 0.017 mV (0.021 LSB)
+   * - slow_hot
+     - 100.6 dB
+     - 0.027 mV (0.034 LSB)
+   * - fast_hot
+     - 101.8 dB
+     - 0.023 mV (0.030 LSB)
+
+Every corner meets the specification's 66 dB and its 72 dB stretch, and
+the 0.5 LSB bound of INL that this datasheet sets for a 12-bit converter.
+The model holds only a cubic term, so these records show the cubic term's
+effect over a long record and the full scale. Distortion that the cubic
+term does not describe is in the transistor SFDR of section 4 only.
 
 10 Runs
 =======

@@ -174,8 +174,8 @@ limits were device stress, 3.576 V with ss and fast passives at 3.6 V and
 ## 5 Set-up and test
 
 The project needs the tools of the `chip` machine: ngspice 45, KLayout,
-Magic, netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff`
-command, which is the project's sign-off. Its last line is the verdict, and
+Magic, netgen, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, and
+the `signoff` command, which is the project's sign-off. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
 item stands in `signoff/pending`.
 
@@ -191,8 +191,30 @@ printing the pending list:
 
     make test
 
-`make typical` simulates the macro at the typical corner and prints its
-results table. `.ci/run` installs what it uses and calls `make test`.
+`make typical` is a quick look at the macro at the typical corner. It draws
+and extracts the core, then simulates the short benches of the sign-off rows
+at tt, the trim search on the first two mismatch samples in place of twenty,
+and a 16-sample SFDR record at 7/16 MHz in place of the 64-sample one
+(quick/typical.toml), and prints its results table. The full rows run in
+`make test`. From a fresh clone of commit 966508c on this machine's 8 cores
+it took 5 minutes 16 seconds, while one other simulation ran beside it.
+`.ci/run` installs what it uses and calls `make test`.
+
+The targets below run outside CI, and their results are recorded in the
+datasheet.
+
+| Target | Runs |
+|---|---|
+| `make model-params` | the model bench at the four corners, then writes `model/params/*.txt` |
+| `make model-records` | a 1,024-sample spectrum and a 256-level staircase on the model at each corner, written to doc/model_records.rst |
+| `make trim-population` | the trim search on 1,000 modelled parts |
+| `make datasheet-plots RUN=... RUN_NAME=...` | the datasheet's plots from the spec folder of a `signoff run` |
+| `make area` | the device area of each block, for the datasheet's estimate |
+| `make crossings` | the crossing corners of section 4 |
+
+`python3 -m fujeta.trim --tester` trims a part over a tester's line
+exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
+--part-offset-mv 3` trims the model. The datasheet gives the exchange.
 
 ## 6 CI run time
 
