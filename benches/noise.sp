@@ -205,10 +205,19 @@ print op_hold_mv
 if op_hold_mv > 10
   echo "Error: the hold operating point lies more than 10 mV from the transient"
 end
-noise v(outp,outn) vnoisein dec 20 1k 10G
+* The 1 keeps each device's output density in the spectrum plot, from which
+* the OTA's share is summed. Only the densities are used, because ngspice's
+* integrated per-device totals of the kit's devices read near 4e5 V. The
+* plot names both flicker sources of a PSP device alike, which the binary
+* reader refuses, so it is written as text, with eight digits to keep it
+* near 10 MB.
+noise v(outp,outn) vnoisein dec 20 1k 10G 1
 let hold_ngspice_uv = 1e6*onoise_total
 print hold_ngspice_uv
 setplot previous
 write hold.raw onoise_spectrum
+set filetype=ascii
+set rawfileprec=8
+write hold_devices.raw all
 .endc
 .end

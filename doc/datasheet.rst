@@ -300,8 +300,9 @@ nonlinearity, which the transistor samples of section 5.1 include.
    * - most readings on one part
      - 6
 
-The search used six readings on every part, because the seventh is taken
-only when neither code of the final pair has been read. The run took 54 s
+Every part took six readings. The seventh is needed only when the search
+ends at code 0, the one code of the final pair that no earlier reading
+covers, and no part came near it. The run took 54 s
 on this machine and writes the count of parts at each code to
 build/trim_population/codes.csv.
 

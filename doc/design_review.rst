@@ -76,8 +76,10 @@ cover is not built yet says so, and its part stands in ``signoff/pending``.
      - The input pair runs near weak inversion. The measured gamma is 1.04
        and r is 2.4, so the hold term is above the plan and the total still
        meets the limit.
-     - The noise bench at 125 C at every corner. The OTA's own share is not
-       printed yet.
+     - The noise bench at 125 C at every corner, which prints the OTA's part
+       of the hold noise (``hold_ota_uv``, ``hold_ota_share``), summed from
+       ngspice's per-device output densities after a check that they add up
+       to the whole at every frequency.
    * - DR7
      - A trim unit sized at the OTA input gives 0.96 mV at the held output.
      - removes margin

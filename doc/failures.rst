@@ -228,6 +228,19 @@ run that made them.
    it settles 16 mV lower. The CMFB removes 0.28 of the error a period, so
    the bench now runs in sixteen samples before its 64-sample record.
 
+5.9 The OTA's share of the hold noise read 3.9e5 V
+   ngspice's integrated per-device noise totals of the kit's PSP devices
+   read about 4e5 V in the hold run, whose whole output noise is 121 uV, so
+   the OTA's share could not be taken from them. Their per-device output
+   densities are sound: at tt the squares of the 306 densities add up to the
+   square of the whole output density within 2e-15 at every frequency. The
+   noise bench now keeps the densities and ``fujeta.noise`` sums those of
+   the OTA's devices and integrates them itself. It checks that the
+   densities add up first. The plot names both flicker sources of a PSP
+   device alike, which the binary raw reader refuses, so the bench writes
+   it as text. At tt and 125 C the OTA gives 117.4 uV of the 121.1 uV hold
+   noise (``signoff sim`` of the noise bench, extracted core).
+
 6 Drawn core
 ============
 

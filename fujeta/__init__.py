@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import subprocess
 import sys
 
 
@@ -29,3 +30,25 @@ def command_line(main, argv=None, program=None):
     for line in lines:
         print(line)
     return 0
+
+
+def close_process(process, quit_line="quit\n", timeout=30):
+    """Ask a piped process to quit, wait for it, kill it after the timeout, and close its pipes."""
+    if process is None:
+        return
+    if process.poll() is None:
+        try:
+            process.stdin.write(quit_line)
+            process.stdin.flush()
+        except (BrokenPipeError, ValueError, OSError):
+            pass
+        try:
+            process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+    for stream in (process.stdin, process.stdout):
+        try:
+            stream.close()
+        except (BrokenPipeError, OSError):
+            pass

@@ -164,11 +164,12 @@ def agreement(spec, out, run, pyplot):
     error = 1e3 * (table[:, 2] - table[:, 1])
 
     figure, axes = pyplot.subplots(figsize=SIZE)
+    largest = float(np.max(np.abs(error)))
     axes.plot(np.arange(error.size), error, "o-", markersize=3, linewidth=0.6)
-    axes.axhspan(-1.0, 1.0, color="0.85", zorder=0)
+    axes.set_ylim(-1.5 * largest, 1.5 * largest)
     axes.set_xlabel("sample of the SFDR record")
     axes.set_ylabel("model less transistors (mV)")
-    axes.set_title(f"Model against transistors, tt: largest {np.max(np.abs(error)):.3f} mV", fontsize=9)
+    axes.set_title(f"Model against transistors, tt: largest {largest:.3f} mV (limit 1 mV)", fontsize=9)
     return _save(figure, axes, out, "model_agreement_tt.png", run, "model bench, extracted core and model")
 
 

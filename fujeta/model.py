@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fujeta import MeasurementError, command_line
+from fujeta import MeasurementError, close_process, command_line
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "fujeta.sv"
@@ -270,25 +270,7 @@ class TrimReader:
 
     def close(self):
         """Send quit and wait for the process."""
-        process = getattr(self, "process", None)
-        if process is None:
-            return
-        if process.poll() is None:
-            try:
-                process.stdin.write("quit\n")
-                process.stdin.flush()
-            except (BrokenPipeError, ValueError, OSError):
-                pass
-            try:
-                process.wait(timeout=30)
-            except subprocess.TimeoutExpired:
-                process.kill()
-                process.wait()
-        for stream in (process.stdin, process.stdout):
-            try:
-                stream.close()
-            except (BrokenPipeError, OSError):
-                pass
+        close_process(getattr(self, "process", None))
 
     def __enter__(self):
         return self

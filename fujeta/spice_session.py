@@ -7,7 +7,7 @@ import os
 import re
 import subprocess
 
-from fujeta import MeasurementError
+from fujeta import MeasurementError, close_process
 
 MAX_LINES = 100000
 PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
@@ -99,25 +99,7 @@ class SpiceSession:
 
     def close(self):
         """Quit ngspice and wait for it."""
-        process = getattr(self, "process", None)
-        if process is None:
-            return
-        if process.poll() is None:
-            try:
-                process.stdin.write("quit\n")
-                process.stdin.flush()
-            except (BrokenPipeError, ValueError):
-                pass
-            try:
-                process.wait(timeout=30)
-            except subprocess.TimeoutExpired:
-                process.kill()
-                process.wait()
-        for stream in (process.stdin, process.stdout):
-            try:
-                stream.close()
-            except (BrokenPipeError, OSError):
-                pass
+        close_process(getattr(self, "process", None))
 
     def __enter__(self):
         return self

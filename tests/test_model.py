@@ -212,39 +212,18 @@ def fake_vvp(tmp_path, monkeypatch, output, status=0):
     monkeypatch.setenv("PATH", str(bin_folder) + os.pathsep + os.environ["PATH"])
 
 
-def test_unparsed_line_fails(folder, tmp_path, monkeypatch):
+@pytest.mark.parametrize("output, status, count, words", [
+    ("sample 0 1.0 0.5\nWARNING: odd\nsample 1 1.0 0.5\n", 0, 2, "unparsed line"),
+    ("sample 0 1.0 0.5\n", 0, 2, "1 of 2 samples"),
+    ("sample 1 1.0 0.5\nsample 0 1.0 0.5\n", 0, 2, "sample 1 where 0 was due"),
+    ("sample 0 1.0 nan\n", 0, 1, "not finite"),
+    ("sample 0 1.0 0.5\n", 1, 1, "exited with code 1"),
+])
+def test_garbled_bench_output_fails(folder, tmp_path, monkeypatch, output, status, count, words):
     model.build("tb_record", folder)
-    fake_vvp(tmp_path, monkeypatch, "sample 0 1.0 0.5\nWARNING: odd\nsample 1 1.0 0.5\n")
-    with pytest.raises(MeasurementError, match="unparsed line"):
-        model.run_record(EQUATION, 2, folder=folder)
-
-
-def test_missing_samples_fail(folder, tmp_path, monkeypatch):
-    model.build("tb_record", folder)
-    fake_vvp(tmp_path, monkeypatch, "sample 0 1.0 0.5\n")
-    with pytest.raises(MeasurementError, match="1 of 2 samples"):
-        model.run_record(EQUATION, 2, folder=folder)
-
-
-def test_samples_out_of_order_fail(folder, tmp_path, monkeypatch):
-    model.build("tb_record", folder)
-    fake_vvp(tmp_path, monkeypatch, "sample 1 1.0 0.5\nsample 0 1.0 0.5\n")
-    with pytest.raises(MeasurementError, match="sample 1 where 0 was due"):
-        model.run_record(EQUATION, 2, folder=folder)
-
-
-def test_unknown_sample_fails(folder, tmp_path, monkeypatch):
-    model.build("tb_record", folder)
-    fake_vvp(tmp_path, monkeypatch, "sample 0 1.0 nan\n")
-    with pytest.raises(MeasurementError, match="not finite"):
-        model.run_record(EQUATION, 1, folder=folder)
-
-
-def test_nonzero_exit_fails(folder, tmp_path, monkeypatch):
-    model.build("tb_record", folder)
-    fake_vvp(tmp_path, monkeypatch, "sample 0 1.0 0.5\n", status=1)
-    with pytest.raises(MeasurementError, match="exited with code 1"):
-        model.run_record(EQUATION, 1, folder=folder)
+    fake_vvp(tmp_path, monkeypatch, output, status)
+    with pytest.raises(MeasurementError, match=words):
+        model.run_record(EQUATION, count, folder=folder)
 
 
 def test_missing_tools_fail(tmp_path, monkeypatch):

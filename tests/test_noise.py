@@ -123,3 +123,132 @@ def test_command_line_failures_print_nothing(tmp_path, capsys):
         captured = capsys.readouterr()
         assert captured.out == ""
         assert "error" in captured.err
+
+
+# ---- part of one instance ---------------------------------------------------
+
+BAND = math.sqrt(1e10 - 1e3)
+OTA_PMOS = 3e-9
+OTA_NMOS = 4e-9
+SAMPLER = 12e-9
+
+
+def device_plot(spectrum=None):
+    """Per-device plot: two OTA devices, a near-named instance and a top-level resistor."""
+    flat = np.ones(FREQUENCY.size)
+    whole = math.sqrt(OTA_PMOS ** 2 + OTA_NMOS ** 2 + SAMPLER ** 2)
+    densities = {
+        "onoise_n.xota.xm1.nsg13_hv_pmos": OTA_PMOS,
+        "onoise_n.xota.xm1.nsg13_hv_pmos_flicker": 0.8 * OTA_PMOS,
+        "onoise_n.xota.xm1.nsg13_hv_pmos_idid": 0.6 * OTA_PMOS,
+        "onoise_n.xota.xm2.nsg13_hv_nmos": OTA_NMOS,
+        "onoise_n.xota.xm2.nsg13_hv_nmos_idid": OTA_NMOS,
+        "onoise_n.xotab.xmtp.nsg13_hv_nmos": 0.6 * SAMPLER,
+        "onoise_n.xotab.xmtp.nsg13_hv_nmos_idid": 0.6 * SAMPLER,
+        "onoise_rclk": 0.8 * SAMPLER,
+        "onoise_rclk_thermal": 0.8 * SAMPLER,
+        "onoise_spectrum": whole if spectrum is None else spectrum,
+    }
+    vectors = {"frequency": FREQUENCY, "inoise_spectrum": flat}
+    vectors.update({name: value * flat for name, value in densities.items()})
+    return vectors
+
+
+def device_vectors(tmp_path, **options):
+    path = write_raw(tmp_path / "devices.raw",
+                     [("Noise Spectral Density Curves", device_plot(**options))])
+    return noise.plot_holding(path, "onoise_spectrum")
+
+
+def test_devices_are_told_from_their_sources(tmp_path):
+    densities = noise.device_densities(device_vectors(tmp_path))
+    assert sorted(densities) == ["n.xota.xm1.nsg13_hv_pmos", "n.xota.xm2.nsg13_hv_nmos",
+                                 "n.xotab.xmtp.nsg13_hv_nmos", "rclk"]
+    assert densities["n.xota.xm2.nsg13_hv_nmos"] == pytest.approx(OTA_NMOS)
+
+
+def test_instance_part_adds_in_power(tmp_path):
+    part, share = noise.instance_part(device_vectors(tmp_path), "xota", 1e3, 1e10)
+    assert part == pytest.approx(5e-9 * BAND, rel=1e-6)
+    assert share == pytest.approx(25.0 / 169.0, rel=1e-6)
+    part, share = noise.instance_part(device_vectors(tmp_path), "xotab", 1e3, 1e10)
+    assert part == pytest.approx(0.6 * SAMPLER * BAND, rel=1e-6)
+    assert share == pytest.approx(0.36 * 144.0 / 169.0, rel=1e-6)
+
+
+def test_instance_paths():
+    assert noise.in_instance("n.xota.xm1.nsg13_hv_pmos", "xota")
+    assert noise.in_instance("r.xota.r1", "XOTA")
+    assert noise.in_instance("n.xdut.xota.xm1.nsg13_hv_pmos", "xdut.xota")
+    assert not noise.in_instance("n.xdut.xota.xm1.nsg13_hv_pmos", "xota")
+    assert not noise.in_instance("n.xotab.xm1.nsg13_hv_pmos", "xota")
+    assert not noise.in_instance("rclk", "xota")
+    assert not noise.in_instance("n.xota", "xota")
+
+
+def test_densities_that_do_not_add_up_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="add up"):
+        noise.instance_part(device_vectors(tmp_path, spectrum=14e-9), "xota", 1e3, 1e10)
+    # A plot in V^2/Hz (ngspice's sqrnoise) squares every vector alike.
+    squared = device_plot()
+    squared = {name: values if name == "frequency" else values ** 2
+               for name, values in squared.items()}
+    path = write_raw(tmp_path / "squared.raw", [("Noise Spectral Density Curves", squared)])
+    with pytest.raises(MeasurementError, match="add up"):
+        noise.instance_part(noise.plot_holding(path, "onoise_spectrum"), "xota", 1e3, 1e10)
+
+
+def test_unknown_instance_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="nokit"):
+        noise.instance_part(device_vectors(tmp_path), "nokit", 1e3, 1e10)
+
+
+def test_plot_without_device_densities_fails(tmp_path):
+    path = noise_raw(tmp_path / "hold.raw", WHITE)
+    with pytest.raises(MeasurementError, match="per-device"):
+        noise.instance_part(noise.plot_holding(path, "onoise_spectrum"), "xota", 1e3, 1e10)
+
+
+def ngspice_text_plot(path):
+    """The per-device plot as the noise bench writes it: text, one name twice, names with spaces."""
+    write_raw(path, [("Noise Spectral Density Curves", device_plot())], binary=False)
+    text = path.read_text()
+    text = text.replace("nsg13_hv_pmos_idid\t", "nsg13_hv_pmos_flicker\t", 1)
+    text = text.replace("onoise_rclk_thermal\t", "onoise_rclk_body thermal noise\t", 1)
+    path.write_text(text)
+    return path
+
+
+def test_command_line_prints_the_part(tmp_path, capsys):
+    hold = noise_raw(tmp_path / "hold.raw", 13e-9)
+    devices = ngspice_text_plot(tmp_path / "hold_devices.raw")
+    code = command_line(noise.main, [str(hold), "--low", "1e3", "--high", "1e10",
+                                     "--name", "hold_uv", "--devices", str(devices),
+                                     "--instance", "xota", "--part", "hold_ota_uv",
+                                     "hold_ota_share"])
+    assert code == 0
+    result = figures(capsys.readouterr().out)
+    assert result == {"hold_uv": pytest.approx(1e6 * 13e-9 * BAND, rel=1e-6),
+                      "hold_ota_uv": pytest.approx(1e6 * 5e-9 * BAND, rel=1e-6),
+                      "hold_ota_share": pytest.approx(25.0 / 169.0, rel=1e-6)}
+
+
+def test_command_line_part_failures_print_nothing(tmp_path, capsys):
+    hold = noise_raw(tmp_path / "hold.raw", 13e-9)
+    devices = ngspice_text_plot(tmp_path / "hold_devices.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(devices.read_text()[:-2000])
+    common = [str(hold), "--low", "1e3", "--high", "1e10", "--name", "hold_uv"]
+    part = ["--part", "hold_ota_uv", "hold_ota_share"]
+    for arguments in (common + ["--devices", str(devices), "--instance", "xota"],
+                      common + ["--devices", str(devices)] + part,
+                      common + ["--instance", "xota"] + part,
+                      common + ["--devices", str(garbled), "--instance", "xota"] + part,
+                      common + ["--devices", str(tmp_path / "absent.raw"),
+                                "--instance", "xota"] + part,
+                      common + ["--devices", str(hold), "--instance", "xota"] + part,
+                      common + ["--devices", str(devices), "--instance", "nokit"] + part):
+        assert command_line(noise.main, arguments) == 1
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        assert "error" in captured.err
