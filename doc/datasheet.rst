@@ -184,9 +184,11 @@ bounds are the datasheet's and are marked so.
      - tt only
      - model and extracted core
 
+The OTA gives 117.4 uV of the 121.1 uV hold noise at tt and 125 C
+(0.940 of its power), summed from ngspice's per-device output densities.
 The sampling switch's gate-to-bulk voltage, which reaches the input plus
 the supply while its channel shields the oxide, is 5.23 V at tt. The
-specification reports it and binds no limit to it.
+specification asks for it to be reported, not bound.
 
 5 Offset and trim
 =================
@@ -208,9 +210,11 @@ The code is offset-binary on trim5 (most significant) to trim0. Code 32
 (100000) injects nothing, each code above it raises outp - outn by one step
 of 0.817 mV at tt, and each code below it lowers it by the same step. Code
 0 gives -26.3 mV and code 63 gives +25.5 mV at tt (trim_step bench). The
-step tracks the OTA's transconductance, so it grows with temperature, and
-a code found at 27 C moves the offset at the other temperatures by the
-amounts of section 5.1.
+unit current is mirrored from the OTA tail, so the step does not depend on
+the bias current, but it grows with temperature as the input pair's
+transconductance over current falls (0.71 mV at slow_cold and 1.01 mV at
+slow_hot, section 9.2). A code found at 27 C therefore moves the offset at
+the other temperatures, by the amounts of section 5.1.
 
 .. image:: plots/trim_transfer.png
 
@@ -550,4 +554,34 @@ term does not describe is in the transistor SFDR of section 4 only.
 10 Runs
 =======
 
-RUNS
+The figures of this datasheet come from the runs below. The circuits,
+layout, benches and model are the same in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - View
+     - Sections
+   * - ``.ci/run`` on a fresh clone of commit f6b512e, 2026-12-25, which
+       calls ``signoff run`` on signoff/ota_core.toml and
+       signoff/fujeta.toml (31 minutes on 8 cores)
+     - extracted core, other blocks schematic, and the model in the model
+       bench
+     - 4, 5.1, 5.2, 6, 8.1 to 8.3, 9.3
+   * - ``make model-params``, ``signoff sim`` of the model bench at the four
+       corners on the circuits of commit 638e577
+     - extracted core, other blocks schematic
+     - 9.2
+   * - ``make model-records`` on the parameter files of 9.2
+     - model
+     - 9.4
+   * - ``make trim-population`` at commit 966508c
+     - model
+     - 5.4
+   * - ``make area`` and ``make layout-plot``
+     - schematic device sums and drawn layout
+     - 7, 8.4
+
+The results of the CI run are also in the README's results table, with
+the planted faults that it caught.

@@ -56,7 +56,7 @@ def _differential(path, times):
 
 def _save(figure, axes, out, name, run, view):
     axes.grid(True, linewidth=0.3)
-    figure.text(0.01, 0.01, f"{run}; {view}", fontsize=6, color="0.35")
+    figure.text(0.01, 0.01, f"fujeta.datasheet_plots, {run}; {view}", fontsize=6, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     path = Path(out) / name
     figure.savefig(path, dpi=DPI)

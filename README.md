@@ -121,9 +121,9 @@ The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
-called by `make test` in `.ci/run` on a fresh clone of commit f3e959b,
-2026-12-25 (the circuits, layout and benches of this README's commit are
-the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
+called by `make test` in `.ci/run` on a fresh clone of commit f6b512e,
+2026-12-25 (the circuits, layout, benches and model of this README's
+commit are the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
 worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
 specification, where the row runs at all four.
 
@@ -135,6 +135,7 @@ specification, where the row runs at all four.
 | phase margin, differential hold loop | at least 60 deg | extracted core | 81.3 deg | 80.7 deg (slow_cold) |
 | phase margin, common-mode loop | at least 60 deg | extracted core | 88.4 deg | 88.4 deg (slow_cold) |
 | held-output noise, track plus hold, estimate from .noise at 125 C | at most 200 uV rms | extracted core | 141.5 uV (track 73.3, hold 121.1) | 147.5 uV (fast_hot) |
+| OTA's part of the hold noise at 125 C (own figure, no limit) | | extracted core | 117.4 uV, 0.940 of the hold noise power | |
 | device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V | extracted core | 3.217 V (xswp.xmdrop, gate-drain) | 3.509 V (fast_hot, xswp.xmdrop) |
 | sampling switch gate to bulk (own figure, no limit) | | extracted core | 5.23 V | |
 | start-up, 90 % supply to the first sample that stays within 5 mV | at most 20 us | extracted core | 1.0005 us | 1.0005 us (all four) |
@@ -144,21 +145,25 @@ specification, where the row runs at all four.
 | offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | extracted core | 0.385 to 1.946 mV | tt only |
 | trim code distance from the nearer end | at least 1 | extracted core | 25 to 31 codes | tt only |
 | offset before trim, 20 mismatch samples | | extracted core | -3.55 to +5.41 mV | |
-| trim step at the held output | | extracted core | 0.802 to 0.847 mV | |
+| trim step at the held output, from each search | | extracted core | 0.802 to 0.847 mV | |
+| trim step from codes 16 and 48, no mismatch (own row) | 0.7 to 0.9 mV | extracted core | 0.817 mV | tt only |
+| trim span, code 63 less code 0, no mismatch (own row) | at least 45 mV | extracted core | 51.8 mV | tt only |
 | vdd - vddl, clock stopped 3 us, then running (own rows) | 0.2 to 0.35 V | extracted core | 0.266 to 0.300 V | 0.236 V (slow_hot) to 0.321 V (fast_hot) |
 | switch_rail phase margin, clock stopped (own row) | at least 60 deg | extracted core | 81.2 deg | 77.3 deg (slow_cold) |
 | switch_rail phase margin, running clock's average load (own row) | at least 60 deg | extracted core | 77.9 deg | 71.7 deg (slow_cold) |
 | largest vddl dip after a clock edge (own figure, no limit) | | extracted core | 33.3 mV | 38.2 mV (fast_hot) |
-| model against transistors | at most 1 mV | | not built yet (pending) | |
+| model against transistors, largest difference on the 64 samples of the SFDR record | at most 1 mV | model and extracted core | 0.007 mV | tt only |
 
 The rail's loop bench connects the blocks itself, with the rail's sense
 port apart, and uses the same extracted core. Each trim sample took 10 readings
 of three clock periods (30 us of simulated time). The offsets before trim
 differ from those of the schematic core because the extracted core's
-devices draw their own mismatch. The row `model_agreement` is the only
-failing row; it stands in `signoff/pending`, so the verdict of
-signoff/fujeta.toml is SIGNOFF OPEN, and that of signoff/ota_core.toml is
-SIGNOFF PASS, with its planted layout fault caught by LVS.
+devices draw their own mismatch. The model bench measured the model's
+parameters at tt from its own transistor runs, listed in the datasheet. The
+verdict of signoff/fujeta.toml was SIGNOFF PASS, and that of signoff/ota_core.toml
+SIGNOFF PASS. All planted faults were caught: the crossed flip switches by
+the function row, the extra trim unit by the trim-code test, the swapped
+trim select lines by the trim_step row, and the layout fault by LVS.
 
 ## 4 Crossing corners
 
@@ -197,7 +202,7 @@ at tt, the trim search on the first two mismatch samples in place of twenty,
 and a 16-sample SFDR record at 7/16 MHz in place of the 64-sample one
 (quick/typical.toml), and prints its results table. The full rows run in
 `make test`. From a fresh clone of commit 966508c on this machine's 8 cores
-it took 5 minutes 16 seconds, while one other simulation ran beside it.
+it took 5 minutes 16 seconds, with other simulations sharing the machine.
 `.ci/run` installs what it uses and calls `make test`.
 
 The targets below run outside CI, and their results are recorded in the
@@ -220,7 +225,11 @@ exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
 the folder that holds the locked limits, an empty HOME, 8 cores) took
-24 minutes 28 seconds from start to end. Its test command, `make test`,
-took 1463 s. Of that, `signoff run` on signoff/ota_core.toml took about one
-minute, and on signoff/fujeta.toml 1326 s on the rows and 65 s on the
-planted faults. The target is 30 minutes on 8 cores.
+30 minutes 59 seconds from start to end. Its test command, `make test`,
+took 1855 s. Of that, the Python tests took 30 s, `signoff run` on
+signoff/ota_core.toml about one minute, and on signoff/fujeta.toml 1658 s
+on the rows and 104 s on the planted faults. The file times of its run folders show
+the model bench starting after the 20 trim samples and the SFDR runs had
+begun, and ending last, 11 minutes later, most of it the 80 us transistor
+record. The target is 30 minutes on 8 cores, which this run
+missed by one minute.
