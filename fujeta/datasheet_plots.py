@@ -10,16 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from fujeta import MeasurementError, command_line
-from fujeta import rawfile
-from fujeta.spectrum import analyse, held_samples
+from fujeta.model_bench import (RECORD_FIRST, RECORD_LENGTH, RECORD_SAMPLES, PERIOD, STEP_EDGES,
+                                STEP_FINALS, differential, waveform)
+from fujeta.sfdr_bench import SIGNAL_BIN
+from fujeta.spectrum import analyse
 
-PERIOD = 1e-6
-RECORD_FIRST = 1.0005e-6
-RECORD_SAMPLES = 80
-RECORD_LENGTH = 64
-SIGNAL_BIN = 29
-STEP_EDGES = (1600.5e-9, 4200.5e-9)
-STEP_FINALS = (3600.5e-9, 6200.5e-9)
 TRIM_STEP_CODES = (0, 16, 48, 63)
 SIZE = (5.0, 3.0)
 DPI = 100
@@ -47,13 +42,6 @@ def _figures(text, source):
     return {name: float(value) for name, value in found.items()}
 
 
-def _differential(path, times):
-    vectors = rawfile.read(_file(path))
-    time = rawfile.require(vectors, "time", 2)
-    plus = held_samples(time, rawfile.require(vectors, "outp", time.size), times)
-    return plus - held_samples(time, rawfile.require(vectors, "outn", time.size), times)
-
-
 def _save(figure, axes, out, name, run, view):
     axes.grid(True, linewidth=0.3)
     figure.text(0.01, 0.01, f"fujeta.datasheet_plots, {run}; {view}", fontsize=6, color="0.35")
@@ -67,7 +55,7 @@ def _save(figure, axes, out, name, run, view):
 
 def spectrum(spec, out, run, pyplot):
     times = RECORD_FIRST + PERIOD * np.arange(RECORD_SAMPLES)
-    record = _differential(spec / "sfdr" / "tt" / "sfdr.raw", times)[-RECORD_LENGTH:]
+    record = differential(_file(spec / "sfdr" / "tt" / "sfdr.raw"), times)[-RECORD_LENGTH:]
     result = analyse(record, SIGNAL_BIN)
     amplitude = np.abs(np.fft.rfft(record - record.mean())) * 2.0 / record.size
     amplitude[-1] /= 2.0
@@ -84,9 +72,7 @@ def spectrum(spec, out, run, pyplot):
 
 
 def settling(spec, out, run, pyplot):
-    vectors = rawfile.read(_file(spec / "model" / "tt" / "step.raw"))
-    time = rawfile.require(vectors, "time", 2)
-    value = rawfile.require(vectors, "outp", time.size) - rawfile.require(vectors, "outn", time.size)
+    time, value = waveform(_file(spec / "model" / "tt" / "step.raw"))
 
     figure, axes = pyplot.subplots(figsize=SIZE)
     for edge, final, label in zip(STEP_EDGES, STEP_FINALS, ("-1.6 V to +1.6 V", "+1.6 V to -1.6 V")):

@@ -14,12 +14,12 @@ import numpy as np
 from fujeta import MeasurementError, command_line, figure_line
 from fujeta import model, rawfile
 from fujeta.spectrum import held_samples
+from fujeta.sfdr_bench import FIRST_READ as RECORD_FIRST
+from fujeta.sfdr_bench import PERIOD, RECORD as RECORD_LENGTH, SAMPLES as RECORD_SAMPLES
 from fujeta.spice_session import error_line
-from fujeta.trim_bench import top_level
+from fujeta.trim_bench import harness, top_level
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD = 1e-6
-HOLD_EDGE = 600.5e-9
 READ_DELAY = 400e-9
 
 # Staircase: nine levels, held sample k read at 3.0005 us + k us
@@ -35,10 +35,7 @@ STEP_EDGES = (1600.5e-9, 4200.5e-9)
 STEP_FINALS = (3600.5e-9, 6200.5e-9)
 SETTLED_FRACTION = 0.01
 
-# Record: the sfdr bench's 80 samples, of which the last 64 form the record
-RECORD_SAMPLES = 80
-RECORD_LENGTH = 64
-RECORD_FIRST = 1.0005e-6
+# Record: the sfdr bench's own, whose last RECORD_LENGTH samples form it
 RECORD_AMPLITUDE_V = 1.5
 RECORD_FREQUENCY_HZ = 453125.0
 
@@ -63,11 +60,7 @@ def deck(header, netlist, bench):
     """A bench deck with the harness inlined and its blocks taken from the netlist."""
     source = (ROOT / bench).read_text()
     title, _, body = source.partition("\n")
-    harness = (ROOT / "benches" / "harness.inc").read_text()
-    harness, count = re.subn(r"(?im)^\.include\s+\S*fujeta\.spice\s*$", ".include top.spice", harness)
-    if count != 1:
-        raise MeasurementError("benches/harness.inc no longer includes fujeta.spice once")
-    body, count = re.subn(r"(?im)^\.include\s+\S*harness\.inc\s*$", lambda _: harness, body)
+    body, count = re.subn(r"(?im)^\.include\s+\S*harness\.inc\s*$", lambda _: harness(), body)
     if count != 1:
         raise MeasurementError(f"{bench} does not include harness.inc exactly once")
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
@@ -91,6 +84,11 @@ def finish(folder, name, process, log, raw):
     if raw is not None and not (folder / raw).is_file():
         raise MeasurementError(f"ngspice run {name} wrote no {raw}")
     return text
+
+
+def finish_quietly(process, log):
+    process.wait()
+    log.close()
 
 
 def printed(text, name, source):
@@ -257,11 +255,6 @@ def main(argv=None):
         figure_line("fit_residual_mv", 1000.0 * residual),
         figure_line("settle_1pct_ns", 1e9 * max(settle)),
     ]
-
-
-def finish_quietly(process, log):
-    process.wait()
-    log.close()
 
 
 if __name__ == "__main__":

@@ -37,17 +37,22 @@ def top_level():
     return "\n".join(text)
 
 
-def deck(header, netlist):
-    harness = (ROOT / "benches" / "harness.inc").read_text()
-    harness, count = re.subn(r"(?im)^\.include\s+\S*fujeta\.spice\s*$", ".include top.spice", harness)
+def harness():
+    """benches/harness.inc with the macro taken from top.spice."""
+    text = (ROOT / "benches" / "harness.inc").read_text()
+    text, count = re.subn(r"(?im)^\.include\s+\S*fujeta\.spice\s*$", ".include top.spice", text)
     if count != 1:
         raise MeasurementError("benches/harness.inc no longer includes fujeta.spice once")
+    return text
+
+
+def deck(header, netlist):
     return "\n".join([
         "* trim: held offset of one mismatch sample",
         f".include {header}",
         f".include {netlist}",
         ".param code=32",
-        harness,
+        harness(),
         "Vclk clksrc 0 PULSE(0 {vdd} 100n 1n 1n 499n 1u)",
         "Vhp  sigp cm 0",
         "Vhn  cm sign 0",
