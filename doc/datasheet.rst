@@ -563,9 +563,9 @@ layout, benches and model are the same in every run.
    * - Run
      - View
      - Sections
-   * - ``.ci/run`` on a fresh clone of commit f6b512e, 2026-12-25, which
+   * - ``.ci/run`` on a fresh clone of commit 239d140, 2026-12-25, which
        calls ``signoff run`` on signoff/ota_core.toml and
-       signoff/fujeta.toml (31 minutes on 8 cores)
+       signoff/fujeta.toml (30 minutes 24 seconds on 8 cores)
      - extracted core, other blocks schematic, and the model in the model
        bench
      - 4, 5.1, 5.2, 6, 8.1 to 8.3, 9.3

@@ -241,6 +241,13 @@ run that made them.
    it as text. At tt and 125 C the OTA gives 117.4 uV of the 121.1 uV hold
    noise (``signoff sim`` of the noise bench, extracted core).
 
+5.10 Model agreement taken for a figure without its unit prefix
+   The first CI run with the model bench failed the row model_agreement,
+   although its figure was 0.0071 mV against the 1 mV limit: signoff reads
+   a figure that far below its limit as one printed in the wrong unit. The
+   model bench now lists error_max_mv in its as_printed, as the settle bench
+   does for its microvolt errors.
+
 6 Drawn core
 ============
 

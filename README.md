@@ -121,7 +121,7 @@ The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
-called by `make test` in `.ci/run` on a fresh clone of commit f6b512e,
+called by `make test` in `.ci/run` on a fresh clone of commit 239d140,
 2026-12-25 (the circuits, layout, benches and model of this README's
 commit are the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
 worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
@@ -225,11 +225,11 @@ exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
 the folder that holds the locked limits, an empty HOME, 8 cores) took
-30 minutes 59 seconds from start to end. Its test command, `make test`,
-took 1855 s. Of that, the Python tests took 30 s, `signoff run` on
-signoff/ota_core.toml about one minute, and on signoff/fujeta.toml 1658 s
-on the rows and 104 s on the planted faults. The file times of its run folders show
+30 minutes 24 seconds from start to end. Its test command, `make test`,
+took 1821 s. Of that, the Python tests took 26 s, `signoff run` on
+signoff/ota_core.toml about one minute, and on signoff/fujeta.toml 1639 s
+on the rows and 83 s on the planted faults. The file times of its run folders show
 the model bench starting after the 20 trim samples and the SFDR runs had
 begun, and ending last, 11 minutes later, most of it the 80 us transistor
 record. The target is 30 minutes on 8 cores, which this run
-missed by one minute.
+missed by 24 seconds.
