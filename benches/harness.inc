@@ -15,7 +15,8 @@ Iref    refsup   iref     10u
 Rclk    clksrc   clk      100
 
 * ---- inputs through 100 ohm a side ------------------------------------------
-Vcm     cm       0        {vdd/2}
+.param cmshift=0
+Vcm     cm       0        {vdd/2+cmshift}
 Rinp    sigp     inp      100
 Rinn    sign     inn      100
 

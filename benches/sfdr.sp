@@ -14,13 +14,23 @@
 Vclk clksrc 0 PULSE(0 {vdd} 100n 1n 1n 499n 1u)
 
 * ---- input sine -------------------------------------------------------------
-Vhp  sigp cm  SIN(0 0.75 453.125k)
-Vhn  cm  sign SIN(0 0.75 453.125k)
+* amp is the differential amplitude. single=1 drives inp alone and leaves inn
+* at the common mode cm.
+.param single=0 amp=1.5
+.param wp={single ? 1 : 0.5} wn={single ? 0 : 0.5}
+Vhp  sigp cm  SIN(0 {wp*amp} 453.125k)
+Vhn  cm  sign SIN(0 {wn*amp} 453.125k)
 
 .control
 set num_threads=1
-save outp outn
-tran 1n 80.05u
+save outp outn sigp sign
+tran 1n 80.05u 0 10n
 write sfdr.raw outp outn
+
+* ---- input common mode covered ----------------------------------------------
+let common = (v(sigp) + v(sign))/2
+let cm_in_min_v = vecmin(common)
+let cm_in_max_v = vecmax(common)
+print cm_in_min_v cm_in_max_v
 .endc
 .end

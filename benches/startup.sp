@@ -4,9 +4,12 @@
 * ----------------------------------------------------------------------------
 * The supply ramps from 0 V over 10 us with no initial condition. The input is
 * +1.5 V differential, so a dead amplifier or a common mode stuck at a rail
-* cannot pass as a zero held output. The figure is the time from the supply
-* reaching 90 % to the first held sample after which every sample stays
-* within 5 mV of the input.
+* cannot pass as a zero held output. Held samples are read in every clock
+* period from the first one of the ramp. The figure is the time from the
+* supply reaching 90 % to the first held sample after which every sample stays
+* within 5 mV of the input, and is zero when that sample comes before the 90 %
+* point. ready_us and ready_supply_v give its time from the ramp's start and
+* the supply there.
 
 .param code=32
 .include ../spice/fujeta.spice
@@ -40,21 +43,24 @@ XCLN    outn     0        cap_cmim w=36.44u l=36.44u
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vdd
 tran 2n 34.1u uic
 let diff = v(outp) - v(outn)
 
-* ---- held samples after the supply passes 90 % -----------------------------
+* ---- held samples from the first clock period -------------------------------
 let t90 = 9e-6
-let count = 24
+let count = 33
 let held = vector(count)
 let times = vector(count)
+let supply = vector(count)
 let k = 0
 while k < count
-  let at = 10.0005e-6 + k*1e-6
+  let at = 1.0005e-6 + k*1e-6
   meas tran sample find diff at=$&at
+  meas tran level find v(vdd) at=$&at
   let held[k] = sample
   let times[k] = at
+  let supply[k] = level
   let k = k + 1
 end
 
@@ -71,8 +77,13 @@ end
 if last = count - 1
   echo "startup: the last held sample is still outside 5 mV, so no start-up time"
 else
-  let time_us = 1e6*(times[last + 1] - t90)
-  print time_us
+  let ready_us = 1e6*times[last + 1]
+  let ready_supply_v = supply[last + 1]
+  let time_us = ready_us - 1e6*t90
+  if time_us < 0
+    let time_us = 0
+  end
+  print time_us ready_us ready_supply_v
 end
 .endc
 .end
