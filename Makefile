@@ -8,7 +8,7 @@ PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 BENCHES := function settle stability noise stress startup sfdr power rail trim
 
-.PHONY: all typical test unit signoff pending trim-codes crossings clean
+.PHONY: all typical test unit signoff pending trim-codes crossings cm-table clean
 
 all: typical
 
@@ -40,6 +40,18 @@ crossings:
 	$(PYTHON) -m fujeta.crossings build/crossings/blocks.log build/crossings/case.log \
 	  --config $(CROSSINGS) --corners $(CROSS_CORNERS) --out doc/crossings.rst \
 	  --run "make crossings at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), with the core's merged extraction in the block benches and its schematic in the trim-code case, which probes its switches by name"
+
+# ---- held error against the input common mode, outside CI --------------------
+CM_SHIFTS := -0.6 -0.3 0 0.3 0.6
+CM_CORNERS := tt slow_cold slow_hot fast_hot
+
+cm-table: extract
+	mkdir -p build/cm
+	-signoff sim $(CONFIG) function --corner $(subst $(eval) ,$(comma),$(CM_CORNERS)) \
+	  --at cmshift=$(subst $(eval) ,$(comma),$(CM_SHIFTS)) --out build/cm/runs > build/cm/function.log 2>&1
+	$(PYTHON) -m fujeta.cm_table build/cm/function.log --corners $(CM_CORNERS) --shifts $(CM_SHIFTS) \
+	  --out doc/cm_table.rst \
+	  --run "make cm-table at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
 
 # ---- tests -------------------------------------------------------------------
 test: unit layout-rules signoff

@@ -37,7 +37,7 @@ save outp outn tp tn vcmfb vdd vddl xsampler.xswp.gate xsampler.xswn.gate xsampl
 echo "noise: an estimate from .noise, since ngspice has no periodic noise analysis"
 
 * ---- clocked state in track and in hold -------------------------------------
-tran 1n 6.05u 0 10n
+tran 1n 6.05u 0 5n
 let track_at = 5.55e-6
 let hold_at = 6.0005e-6
 meas tran supply    find v(vdd)                at=$&track_at

@@ -16,7 +16,7 @@ Vhn  cm  sign SIN(0 0.75 453.125k)
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 12.1u 0 10n
+tran 1n 12.1u 0 5n
 meas tran supply avg i(vdd) from=2.1u to=12.1u
 let idd_ma = -1000*supply
 print idd_ma

@@ -20,7 +20,7 @@ Vhn  cm  sign PULSE(-0.8 0.8 3.8505u 10n 10n 990n 2u)
 .control
 set num_threads=1
 save vdd xdut.vddl
-tran 1n 8.1u 0 10n
+tran 1n 8.1u 0 5n
 let drop = v(vdd) - v(xdut.vddl)
 let missing = 0
 

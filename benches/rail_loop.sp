@@ -76,7 +76,7 @@ save vddl rail sense i(vdraw) i(vprobe)
 * The last five periods give the average. The two periods before them must
 * agree within 2 %, or the rail has not settled from the step between the
 * stopped and the running load.
-tran 1n 8.1u 0 10n
+tran 1n 8.1u 0 5n
 let draw = -1
 meas tran draw avg i(vdraw) from=3.1u to=8.1u
 let early = -1

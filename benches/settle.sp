@@ -20,7 +20,7 @@ Vhn  cm  sign PWL(0 -0.8 1000n -0.8 1010n 0.8 3650n 0.8 3660n -0.8)
 .control
 set num_threads=1
 save outp outn
-tran 1n 6.25u 0 10n
+tran 1n 6.25u 0 5n
 let diff = v(outp) - v(outn)
 
 * ---- rising and falling step ------------------------------------------------

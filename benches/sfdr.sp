@@ -24,7 +24,7 @@ Vhn  cm  sign SIN(0 {wn*amp} 453.125k)
 .control
 set num_threads=1
 save outp outn sigp sign
-tran 1n 80.05u 0 10n
+tran 1n 80.05u 0 5n
 write sfdr.raw outp outn
 
 * ---- input common mode covered ----------------------------------------------

@@ -13,7 +13,7 @@ set num_threads=1
 save outp outn tp tn vcmfb vddl xsampler.bp xsampler.bn xsampler.xswp.top xsampler.xswp.bot xsampler.xswp.gate
 
 * ---- clocked state --------------------------------------------------------
-tran 1n 6.05u 0 10n
+tran 1n 6.05u 0 5n
 let at = 6.0005e-6
 meas tran outp_run  find v(outp)         at=$&at
 meas tran outn_run  find v(outn)         at=$&at

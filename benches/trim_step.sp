@@ -21,7 +21,7 @@ save outp outn
 foreach code 0 16 48 63
   alterparam code=$code
   reset
-  tran 1n 3.05u 0 10n
+  tran 1n 3.05u 0 5n
   let diff = v(outp) - v(outn)
   meas tran held find diff at=3.0005u
   let held_mv = 1000*held

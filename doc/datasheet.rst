@@ -48,11 +48,12 @@ The pins and their levels are listed below.
      - 3.0 to 3.6 V
    * - inp, inn
      - analog input
-     - 3.2 Vpp differential full scale around a common mode of vdd/2
+     - 3.2 Vpp differential full scale around a common mode of vdd/2, or
+       2.8 Vpp single-ended on inp with inn at vdd/2 (section 3)
    * - outp, outn
      - analog output
-     - held output around vdd/2, for a load of 2 pF per side (the ADC's
-       capacitor array)
+     - held output around vocm (vdd/2), for 2 pF per side and the ADC's
+       switched 2 pF capacitor array (section 3)
    * - clk
      - digital input
      - 1 MHz, vdd levels, high tracks and the falling edge holds
@@ -83,8 +84,20 @@ of section 4.
      - 1 MS/s, 50 % duty cycle, clock edges of 1 ns through 100 ohm
    * - input source
      - 100 ohm per side
-   * - load
+   * - differential input
+     - 3.2 Vpp full scale, common mode vdd/2 - 0.6 V to vdd/2 + 0.6 V
+   * - single-ended input
+     - 2.8 Vpp on inp around vdd/2, with inn held at vdd/2 through at most
+       100 ohm; the input common mode then runs from vdd/2 - 0.7 V to
+       vdd/2 + 0.7 V
+   * - load, fixed
      - 2 pF per side
+   * - load, switched (the ADC's capacitor array)
+     - 2 pF per side joining through 100 ohm, reset while apart to any level
+       within vocm - 0.5 V to vocm + 0.5 V, the two sides independently;
+       it may join at any moment from the start of track (clock rising
+       edge) to 20 ns after the hold edge, and must leave before the next
+       start of track (the benches leave 450 ns after the hold edge)
    * - reference current
      - 10 uA
 

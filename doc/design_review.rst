@@ -217,3 +217,140 @@ and the test or run that covers it.
        123 pF, 28,000 um2.
      - ``ripple_mv`` and ``ring_mv`` of the rail bench and the rail rows at
        every corner.
+
+4 Findings of the array and single-ended step
+=============================================
+
+The plan for the ADC's switched capacitor array and for single-ended use
+was read against the built netlists and a first kick run (both arrays reset
+to vss, joining 20 ns into hold: 48.9 mV of held error at fast_hot, tn at
+-0.52 V). That gave the findings K1 to K5. In hold a top plate sits at vcmi
+plus 0.89 of its output's move from the sampled input, and the top-plate
+switch's gate is at vss, so a plate below vss turns on the switch's channel
+and its drain junction. Each finding is listed below with its failing case,
+the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - No vcmi keeps the top plates inside the rails for an array at any
+       level: a single-ended top sample with both arrays at vss would put tp
+       near -1.2 V at fast_hot, and the vcmi that prevents it brings the
+       input pair past its upper limit at slow_hot.
+     - blocks the work
+     - The array's levels are a condition of the load: within vocm +-0.5 V,
+       in common mode and differentially. With these levels every row below
+       is met with vcmi and the top-plate switches unchanged, so no level
+       that follows the input common mode was added. The lowest plate, on a
+       single-ended top sample with both arrays at the low edge, stays above
+       -0.35 V.
+     - Rows array_low, array_high, array_split, single_array_low and
+       single_array_high at every corner, whose bench prints the lowest and
+       highest tp and tn after the first join; the stretch row array_vss
+       prints the single-ended held error with both arrays at vss.
+   * - K2
+     - A clamp on one top plate moves 0.6 pC of held charge, 0.3 V of error.
+     - breaks function
+     - No clamp was added, on one plate or on both, since the stated load
+       keeps the plates within the range that the rows meet.
+     - The same rows as K1.
+   * - K3
+     - The two arrays can hold opposite levels after a near full-scale code,
+       which moves the outputs differentially with no common-mode part for
+       the CMFB to act on.
+     - breaks function
+     - The load conditions and the rows include one array at each edge.
+     - Row array_split (outp array at vocm - 0.5 V, outn array at vocm +
+       0.5 V) at every corner. The single-ended bench was run with both
+       split orders at every corner outside CI (README, section on the ADC's
+       array).
+   * - K4
+     - A join late in track reaches the flip with the outputs pulled off the
+       common mode, and the CMFB's refresh capacitors keep the residual.
+     - breaks function
+     - The moments at which the array may join are stated: from the start of
+       track to 20 ns into hold. The array bench steps each level's join
+       through that window (500, 250, 100, 20 and 1 ns before the hold edge,
+       at it, and 5 and 20 ns after it), so the late-track joins of K4 are in
+       every array row.
+     - The array rows at every corner, and array_settling (error 400 ns
+       after the hold edge with the array joined, both arrays at the low
+       edge).
+   * - K5
+     - A 3.2 Vpp single-ended range runs from -0.1 to 3.1 V at 3.0 V,
+       beyond both rails.
+     - blocks the work
+     - The single-ended range is 2.8 Vpp on inp with inn at vdd/2, inside the
+       rails at 3.0 V and at 3.6 V.
+     - Rows single_function and single_sfdr at every corner, and the
+       single-ended array rows; the datasheet's table of the held error
+       against the input common mode shows the reference moved from vdd/2.
+
+5 Findings for the drawn macro and the power-down mode
+======================================================
+
+The plan for the drawn macro and a power-down mode was read against the
+built netlists and the sign-off tool's rules for drawn cells, which gave the
+findings M1 to M5. Neither the power-down mode nor the drawn macro is built
+yet, so none of these rows has its test yet: each names the test that the
+later work brings, and the parts stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Power-down entered during track leaves the bootstrapped switch gates
+       charged near 5.6 V at fast_hot, with the clock generator stopped and
+       nothing to discharge them.
+     - breaks device_stress
+     - Power-down first forces the clock generator into hold, and a delayed
+       copy turns the rail and the rest off.
+     - Not built yet: the stress bench with power-down rising in track and
+       in hold, with the power-down mode.
+   * - M2
+     - Off levels put the full supply across single devices (cascodes with
+       their gates at opposite rails, the rail's pass device).
+     - breaks device_stress
+     - No device holds the full supply in power-down: stacked pull devices on
+       a mid-level, and a series device for the pass device.
+     - Not built yet: the stress bench in power-down and through both
+       transitions at every corner, with the power-down mode.
+   * - M3
+     - Wake-up restarts the CMFB from zero, and the common mode needs about
+       eight periods to come within 50 mV at slow_hot.
+     - breaks the wake-up row
+     - For two clock periods after wake-up the outputs are held at vocm and
+       vcmfb at vbn, and vocm gets a faster start.
+     - Not built yet: the wake-up row from a full-scale input at every
+       corner, with the power-down mode. The start-up bench now reads its
+       held samples from the first clock period of the supply ramp
+       (figures ready_us and ready_supply_v).
+   * - M4
+     - Trim pins and iref draw current that a power-down row reading i(vdd)
+       alone would not see.
+     - gives a false pass
+     - Trim pins enter through a pass device and keeper, and the power-down
+       current is summed over vdd and every input pin with iref off.
+     - Not built yet: the power-down current row, with the power-down mode.
+   * - M5
+     - Extracting every leaf multiplies CI time about 3.5 times.
+     - breaks CI
+     - Every extracted netlist that a row simulates has its parallel fingers
+       merged, and the CI wall time is recorded at each step with the
+       longest runs named.
+     - Not built yet for the further leaves: the drawn macro's
+       configuration. The wall time of this step's CI run and its longest
+       runs are in the README.

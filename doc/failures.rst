@@ -300,3 +300,45 @@ run that made them.
    program matching lines that start with ``code`` also took the result line
    ``code = 25`` as a request, which the first subprocess test showed. The
    request is now ``measure code N``, and the result starts with ``trim N``.
+
+8 ADC array, single-ended input and run time
+============================================
+
+8.1 Array reset to vss lost the held charge
+   The array bench with both arrays reset to vss and every join 20 ns into
+   hold gave 0.34 to 0.54 mV of held error on the differential staircase,
+   with the top plates down to -0.20 V at fast_hot, but on the single-ended
+   2.8 Vpp staircase 186.5 mV at fast_hot, 86.2 mV at tt, 37.1 mV at
+   slow_hot and 21.6 mV at slow_cold, with tp down to -0.66 V (``signoff
+   sim`` of the array bench at the four corners, extracted core). At the
+   join the output falls toward vss, the flipped sampling capacitor carries
+   0.89 of that onto its top plate, and below about -0.3 V the top-plate
+   switch (its gate at vss in hold) and its drain junction conduct and drain
+   held charge. No vcmi or single-plate clamp serves every array level
+   (design review, K1 and K2). The fix is a stated load: the array is reset
+   within vocm +-0.5 V, where the same bench gives at most 2.74 mV
+   (single-ended, both arrays at the low edge, fast_hot) with the lowest
+   plate at -0.31 V. The rows array_low, array_high, array_split and the
+   single-ended array rows hold it at the edges, and the stretch row
+   array_vss keeps the single-ended vss case printed.
+
+8.2 A 10 ns largest time step stopped the SFDR record
+   To shorten the long transient runs, each deck's largest internal step was
+   raised from the 1 ns print step. With 10 ns the SFDR record at tt stopped
+   at 34.1 us, a clock rising edge, with "timestep too small" at the iref
+   node, and its single-ended twin at 44.1 us; the start-up bench stopped the
+   same way during its supply ramp (``signoff sim`` at tt). The function and
+   array benches ran at 10 ns at all four corners and keep it. Every other
+   deck now takes 5 ns, which ran at all four corners; the start-up bench
+   also ran at 8 ns. The bias loop's step failure at 10 ns was not traced
+   further.
+
+8.3 Start-up figure read the first sample only
+   The start-up bench read its first held sample 1.0005 us after the
+   supply's 90 % point, so its figure was that first read (1.0005 us at every
+   corner) whatever the macro did. It now reads every clock period from the
+   ramp's start, prints when the held output came within 5 mV for good
+   (ready_us) and the supply there (ready_supply_v), and its figure is the
+   time from the 90 % point to that sample, or zero when it comes first. At
+   tt the held output was ready 8.0005 us into the 10 us ramp, at 2.64 V
+   (``signoff sim`` at tt, extracted core).

@@ -78,7 +78,7 @@ def main(argv=None):
 
         def reading(code, supply=vdd, temperature=temp):
             session.reset({"code": code, "vdd": supply}, temperature)
-            session.command(f"tran 1n {RUN_TO} 0 10n")
+            session.command(f"tran 1n {RUN_TO} 0 5n")
             session.command("let diff = v(outp) - v(outn)")
             session.command(f"meas tran held find diff at={READ_AT}")
             offset = 1000.0 * session.value("held")

@@ -20,7 +20,7 @@ Vhn  cm  sign PWL(0 -0.3 2450.5n -0.3 2650.5n 0.1 2850.5n 0.1 2860.5n 0.3 3450.5
 .control
 set num_threads=1
 save outp outn
-tran 1n 4.05u 0 10n
+tran 1n 4.05u 0 5n
 write aperture.raw outp outn
 .endc
 .end

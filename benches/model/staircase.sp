@@ -21,7 +21,7 @@ Vhn  cm  sign PWL(0 -0.8 2.8505u -0.8 2.8605u -0.6 3.8505u -0.6 3.8605u -0.4
 .control
 set num_threads=1
 save outp outn
-tran 1n 11.05u 0 10n
+tran 1n 11.05u 0 5n
 write staircase.raw outp outn
 .endc
 .end
