@@ -162,6 +162,37 @@ run that made them.
    is 3.510 V (ctl to gate, stress bench, schematic). A 0.6u/0.6u XMON put
    3.567 V on XMCLMP instead.
 
+4.8 Switch nodes and tmid1 at 3.51 to 3.58 V at 3.6 V supply
+   The stress bench (``signoff sim`` of the stress bench, extracted core)
+   gave 3.509 V at fast_hot (xswp.xmdrop, gate-drain, the first start of
+   track after the stopped clock) and 3.509 V at ff_wcs_3v6 (xswp.xmbot,
+   gate-drain, at the hold edge). The crossing corners ff_3v6_cold and
+   ss_bcs_3v6 gave 3.510 V (xmdrop) and 3.576 V (xclock.xmt1pa,
+   drain-source), from ``signoff sim crossings/crossings.toml stress``.
+   There were three causes. The p1 edge, coupled through the 4u XMOFFE,
+   lifted ctl 0.21 V above top while the switch gate sat at vss. At the
+   hold edge the gate discharge, 1.2 mA at its peak, drew its current from
+   top through XMTOP, and that current came back into the bottom plate
+   from vss through the clamps, so the plate fell to -0.20 V under XMBOT,
+   whose gate is at vddl. In the clock generator's track gate, tmid1
+   floats in hold between two off PMOS. After the 2 us of stopped clock at
+   -40 C it rested near vss, and the falling clkb coupled it to -0.27 V.
+   XMOFFE is now 2u. That alone let the gate, turning XMOFF off as it
+   reached top, lift the floating offm 0.39 V above top (3.52 V across
+   XMOFFE at ss_bcs_3v6), so a 10 fF capacitor now holds offm to top. The
+   discharge now ends on the bottom plate (XMDISL's source on bot), so its
+   current goes round the capacitor and not through the clamps. The plate
+   now stays above vss at every hold edge, and the peak falls to 0.84 mA.
+   The gate is still at or below 0.05 V when p2 rises. XMDIS is 4u,
+   because its channel rises with dis at the start of track and lifted p1b
+   by 0.08 V at 8u (3.502 V on XMCLMP at fast_hot). Putting XMDIS lowest,
+   on the plate, instead put its channel charge onto the plate when p1b
+   fell (3.489 V on XMON at ff_3v6_cold). The new XMT1K on p2b holds tmid1
+   at vddl in hold. The largest stress is now 3.449 V at fast_hot
+   (xclock.xmr2p, unchanged), 3.454 V at ss_bcs_3v6, 3.450 V at ff_wcs_3v6
+   and 3.440 V at ff_3v6_cold (all on xmclmp, gate-drain), and 3.170 V at
+   tt (same benches).
+
 5 Benches and measurements
 ==========================
 
@@ -342,3 +373,21 @@ run that made them.
    time from the 90 % point to that sample, or zero when it comes first. At
    tt the held output was ready 8.0005 us into the 10 us ramp, at 2.64 V
    (``signoff sim`` at tt, extracted core).
+
+8.4 Single-ended SFDR of 56 dB at slow_hot
+   The first single-ended record (2.8 Vpp on inp, inn at vdd/2) gave
+   72.1 dB at tt, 65.2 dB at slow_cold, 56.4 dB at slow_hot and 74.9 dB at
+   fast_hot (``signoff sim`` of the sfdr bench, extracted core), with the
+   second harmonic largest, while the single-ended staircase held within
+   0.2 mV. A fit of the record's error gave a sampling delay that grew by
+   0.64 ns per volt of input at slow_hot. In track the P top plate's current,
+   up to 8 uA, has no N-side twin to cancel it at vcmi, and vcmi, a diode at
+   10 uA with about 25 kohm of 1/gm, followed the input by 0.43 V. The top
+   plate switches' resistance, and with it the sampling delay, followed
+   vcmi. With an ideal 1 nF on vcmi the record gave 78.3 dB at slow_hot;
+   top-plate switches three times as wide gave 64.4 dB. The vcmi diode and
+   its source now run at 100 uA at the same current density, and the record
+   gives 72.7 dB at slow_hot and 81.6 dB at slow_cold. The same change
+   lowered the plate on the single-ended top sample with the array at its
+   low edge, because vcmi no longer rises with the input: the
+   single_array_low figure at fast_hot went from 2.74 to 3.55 mV (limit 5).

@@ -16,10 +16,14 @@ XMIN2N  clkd  clkb  vss   vss   sg13_hv_nmos w=2u   l=0.6u
 XMIN2P  clkd  clkb  vddl  vddl  sg13_hv_pmos w=5u   l=0.5u
 
 * ---- track phase gate, waits for p2 low ------------------------------------
+* In hold both series devices are off. XMT1K holds tmid1 at vddl there, so
+* the falling clkb cannot couple it below vss across XMT1PA, and it is off
+* before p2 falls, so it never fights the pull-down.
 XMT1NA  track clkb  vss   vss   sg13_hv_nmos w=2u   l=0.6u        ; parallel pull-down makes the hold edge fast
 XMT1NB  track p2    vss   vss   sg13_hv_nmos w=2u   l=0.6u
 XMT1PA  tmid1 clkb  vddl  vddl  sg13_hv_pmos w=8u   l=0.5u        ; series pair, twice the inverter width
 XMT1PB  track p2    tmid1 vddl  sg13_hv_pmos w=8u   l=0.5u
+XMT1K   tmid1 p2b   vddl  vddl  sg13_hv_pmos w=0.5u l=0.5u        ; least size, only tmid1's junctions to hold
 
 * ---- track delay line ------------------------------------------------------
 XMD1N   del1  track vss   vss   sg13_hv_nmos w=2u   l=0.6u        ; fanout near 4 into the p1e driver
