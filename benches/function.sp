@@ -14,7 +14,7 @@ Vclk clksrc 0 PULSE(0 {vdd} 100n 1n 1n 499n 1u)
 .control
 set num_threads=1
 save outp outn sigp sign
-tran 1n 10.05u 0 10n
+tran 1n 10.05u 0 5n
 let diff = v(outp) - v(outn)
 let input = v(sigp) - v(sign)
 

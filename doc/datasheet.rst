@@ -361,10 +361,10 @@ measurements. The device sums and areas of the blocks are listed below.
      - 18,385
      - drawn layout
    * - sampler (with both bootstrapped switches)
-     - 248
-     - 5,261
+     - 241
+     - 5,275
      - 37
-     - 8,150
+     - 8,140
      - estimate
    * - switch_rail
      - 108
@@ -373,10 +373,10 @@ measurements. The device sums and areas of the blocks are listed below.
      - 38,790
      - estimate
    * - bias_gen
-     - 458
+     - 931
      - 3,832
      - 267
-     - 7,810
+     - 10,170
      - estimate
    * - trim_decoder
      - 30
@@ -400,7 +400,7 @@ measurements. The device sums and areas of the blocks are listed below.
      -
      -
      -
-     - about 77,300 (0.077 mm2)
+     - about 79,700 (0.080 mm2)
      - drawn core plus estimates
 
 The switch rail's MOS reservoir (seven 400u/10u devices, 123 pF) takes half

@@ -358,11 +358,15 @@ run that made them.
    raised from the 1 ns print step. With 10 ns the SFDR record at tt stopped
    at 34.1 us, a clock rising edge, with "timestep too small" at the iref
    node, and its single-ended twin at 44.1 us; the start-up bench stopped the
-   same way during its supply ramp (``signoff sim`` at tt). The function and
-   array benches ran at 10 ns at all four corners and keep it. Every other
-   deck now takes 5 ns, which ran at all four corners; the start-up bench
-   also ran at 8 ns. The bias loop's step failure at 10 ns was not traced
-   further.
+   same way during its supply ramp (``signoff sim`` at tt). The function
+   and array benches ran at 10 ns at all four corners, but in the CI run of
+   commit 2d988eb the planted crossed-flip fault stopped the function bench
+   the same way 78 ns into the run, so the fault check got no figure and
+   failed. Every deck but the array bench now takes 5 ns, with which the
+   faulted function bench ran and gave 2975 mV of held error at tt, and the
+   start-up bench also ran at 8 ns. The array bench, which no planted fault
+   changes, keeps 10 ns, with which it ran at every corner in that CI run.
+   The bias loop's step failure at 10 ns was not traced further.
 
 8.3 Start-up figure read the first sample only
    The start-up bench read its first held sample 1.0005 us after the

@@ -35,8 +35,8 @@ The pins are listed below.
 | Pin | Type | Function |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
-| inp, inn | analog in | 3.2 Vpp differential full scale, common mode vdd/2 |
-| outp, outn | analog out | held output, common mode vdd/2, 2 pF load per side |
+| inp, inn | analog in | 3.2 Vpp differential full scale, common mode vdd/2 +-0.6 V; or 2.8 Vpp single-ended on inp with inn at vdd/2 |
+| outp, outn | analog out | held output, common mode vdd/2, 2 pF load per side and the ADC's switched 2 pF array (section 5) |
 | clk | digital in | 1 MHz, vdd levels, high tracks, the falling edge holds |
 | iref | analog in | 10 uA forced into the macro |
 | trim5..trim0 | digital in | static offset-binary trim code, vdd levels, 32 injects nothing; about 1.2 Mohm to vss on each pin, up to 5 uA when high |
@@ -176,7 +176,41 @@ run, at commit 4ff3db9, and lists no miss. The closest figures to their
 limits were device stress, 3.576 V with ss and fast passives at 3.6 V and
 -40 C, and the rail's drop, 0.334 V with ff at 3.6 V and -40 C.
 
-## 5 Set-up and test
+## 5 The ADC's array and single-ended input
+
+The ADC's capacitor array is a 2 pF load per side that joins the outputs
+through 100 ohm when the ADC samples them and holds whatever its last
+conversion left. The array bench (benches/array.sp) runs the function
+bench's 8-level staircase with that array on each output, reset while apart
+to its own level and joined once a period at a moment that steps through the
+window from the start of track to 20 ns into hold (500, 250, 100, 20 and
+1 ns before the hold edge, at it, and 5 and 20 ns after it). It prints the
+held error, the settling error of the last level 400 ns after its hold edge
+with the array still joined, and the lowest and highest voltage of each top
+plate after the first join. The stated load (datasheet, section 3) is an
+array within vocm +-0.5 V, common or differential, joining anywhere in that
+window. The own rows array_low, array_high, array_split and array_settling
+hold it at those edges at every corner; array_vss is a stretch row that
+prints the single-ended staircase with both arrays at vss, outside the
+stated load.
+
+Single-ended use drives inp with 2.8 Vpp around vdd/2 and holds inn at
+vdd/2, which stays inside the supply at 3.0 V and at 3.6 V. The own rows
+single_function (the staircase), single_sfdr (the 64-sample record at
+29/64 MHz, 2.8 Vpp on inp) and single_array_low and single_array_high (the
+staircase with both arrays at one edge) run at every corner, and each bench
+prints the input common mode that it covered. In track the P top plate's
+current then has no N-side twin to cancel it at vcmi, so vcmi's diode runs
+at 100 uA (failure log, note 8.4). The tightest of these rows is
+single_array_low at fast_hot: the lowest top plate on a single-ended top
+sample with both arrays at the low edge.
+
+`make cm-table` runs the function bench with the input common mode moved
+from vdd/2 by -0.6 to +0.6 V at the four corners, differential and
+single-ended, and writes the document Held error against the input common
+mode (doc/cm_table.rst), which the datasheet cites.
+
+## 6 Set-up and test
 
 The project needs the tools of the `chip` machine: ngspice 45, KLayout,
 Magic, netgen, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, and
@@ -216,12 +250,13 @@ datasheet.
 | `make datasheet-plots RUN=... RUN_NAME=...` | the datasheet's plots from the spec folder of a `signoff run` |
 | `make area` | the device area of each block, for the datasheet's estimate |
 | `make crossings` | the crossing corners of section 4 |
+| `make cm-table` | the held error against the input common mode of section 5 |
 
 `python3 -m fujeta.trim --tester` trims a part over a tester's line
 exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 --part-offset-mv 3` trims the model. The datasheet gives the exchange.
 
-## 6 CI run time
+## 7 CI run time
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
 the folder that holds the locked limits, an empty HOME, 8 cores) took
