@@ -9,7 +9,7 @@ import pytest
 from fujeta import MeasurementError
 from fujeta import cm_table
 
-LOG = (Path(__file__).parent / "cases" / "cm_function.log").read_text()
+LOG = (Path(__file__).parent / "cases" / "cm_function.txt").read_text()
 
 
 def test_reads_each_mode_corner_and_shift():
