@@ -44,7 +44,7 @@ XCLN    outn     0        cap_cmim w=36.44u l=36.44u
 .control
 set num_threads=1
 save outp outn vdd
-tran 2n 34.1u 0 5n uic
+tran 2n 34.1u uic
 let diff = v(outp) - v(outn)
 
 * ---- held samples from the first clock period -------------------------------

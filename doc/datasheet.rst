@@ -123,7 +123,7 @@ bounds are the datasheet's and are marked so.
      - View
    * - held error on a full-scale staircase, 8 levels
      - at most 5 mV
-     - 0.347 mV
+     - 0.345 mV
      - 0.443 mV (fast_hot)
      - extracted core
    * - settling error 400 ns after the hold edge, 3.2 Vpp step
@@ -138,8 +138,8 @@ bounds are the datasheet's and are marked so.
      - extracted core
    * - phase margin, common-mode loop
      - at least 60 deg
-     - 88.4 deg
-     - 88.4 deg (slow_cold)
+     - 88.3 deg
+     - 88.3 deg (slow_cold)
      - extracted core
    * - held-output noise, track plus hold, at 125 C (estimate from .noise)
      - at most 200 uV rms
@@ -147,38 +147,39 @@ bounds are the datasheet's and are marked so.
      - 147.5 uV (fast_hot)
      - extracted core
    * - largest gate-source, gate-drain or drain-source voltage
-     - at most 3.6 V
-     - 3.217 V
-     - 3.509 V (fast_hot)
+     - at most 3.6 V, and at most 3.5 V (own row)
+     - 3.170 V
+     - 3.449 V (fast_hot)
      - extracted core
-   * - start-up, 90 % supply to the first sample that stays within 5 mV
+   * - start-up, 90 % supply to the first sample that stays within 5 mV,
+       zero when that sample comes before the 90 % point
      - at most 20 us
-     - 1.0005 us
-     - 1.0005 us (every corner)
+     - 0 us (ready 8.0005 us into the 10 us ramp, at 2.64 V)
+     - 0.0005 us (slow_cold and slow_hot, ready at 9.0005 us, 2.70 V)
      - extracted core
    * - SFDR, 64-sample record, 3.0 Vpp at 453.125 kHz
      - at least 66 dB (72 dB stretch)
-     - 107.3 dB
-     - 101.3 dB (slow_hot)
+     - 107.8 dB
+     - 102.5 dB (fast_hot)
      - extracted core
    * - supply current at 1 MS/s
      - at most 0.8 mA
-     - 0.343 mA
+     - 0.433 mA
      - tt only
      - extracted core
    * - offset after trim, 20 mismatch samples
      - at most 0.6 mV
-     - 0.020 to 0.460 mV
+     - 0.005 to 0.400 mV
      - tt only
      - extracted core
    * - offset with the 27 C code held, 3.0/3.6 V and -40/125 C
      - at most 4 mV
-     - 0.385 to 1.946 mV
+     - 0.093 to 2.013 mV
      - tt only
      - extracted core
    * - trim code distance from the nearer end of the range
      - at least 1 code
-     - 25 to 31 codes
+     - 23 to 31 codes
      - tt only
      - extracted core
    * - trim step, codes 16 and 48 (own row)
@@ -196,11 +197,68 @@ bounds are the datasheet's and are marked so.
      - 0.007 mV
      - tt only
      - model and extracted core
+   * - held error with the ADC's array, both arrays at vocm - 0.5 V (own row)
+     - at most 5 mV
+     - 0.346 mV
+     - 0.467 mV (fast_hot)
+     - extracted core
+   * - held error with the ADC's array, both at vocm + 0.5 V (own row)
+     - at most 5 mV
+     - 0.348 mV
+     - 0.442 mV (fast_hot)
+     - extracted core
+   * - held error with the ADC's array, outp's at vocm - 0.5 V and outn's at
+       vocm + 0.5 V (own row)
+     - at most 5 mV
+     - 0.346 mV
+     - 0.442 mV (fast_hot)
+     - extracted core
+   * - settling error 400 ns after the hold edge with the array joined, both
+       arrays at vocm - 0.5 V (own row)
+     - at most 0.5 mV
+     - 0.010 mV
+     - 0.015 mV (fast_hot)
+     - extracted core
+   * - held error, single-ended 2.8 Vpp staircase (own row)
+     - at most 5 mV
+     - 0.187 mV
+     - 0.289 mV (fast_hot)
+     - extracted core
+   * - held error, single-ended, both arrays at vocm - 0.5 V (own row)
+     - at most 5 mV
+     - 0.197 mV
+     - 3.549 mV (fast_hot)
+     - extracted core
+   * - held error, single-ended, both arrays at vocm + 0.5 V (own row)
+     - at most 5 mV
+     - 0.187 mV
+     - 0.257 mV (fast_hot)
+     - extracted core
+   * - SFDR, single-ended 2.8 Vpp record at 29/64 MHz (own row)
+     - at least 66 dB
+     - 86.0 dB
+     - 72.8 dB (slow_hot)
+     - extracted core
+   * - held error, single-ended, both arrays at vss, outside the stated
+       load (stretch row, printed only)
+     - none
+     - 93.0 mV
+     - 196.5 mV (fast_hot)
+     - extracted core
+
+The lowest top plate after a join of the stated array was -0.32 V, on the
+single-ended top sample with both arrays at the low edge (-0.316 V at tt,
+-0.324 V at fast_hot), and the highest 2.42 V. Below about -0.3 V the
+top-plate switch and its drain junction begin to conduct at 125 C, which
+is why the single-ended low-edge row is the tightest. Section 3 states the
+load and input conditions that these rows cover, and the document Held
+error against the input common mode gives the held error with the input
+common mode moved from vdd/2 by up to 0.6 V either way at every corner.
 
 The OTA gives 117.4 uV of the 121.1 uV hold noise at tt and 125 C
 (0.940 of its power), summed from ngspice's per-device output densities.
 The sampling switch's gate-to-bulk voltage, which reaches the input plus
-the supply while its channel shields the oxide, is 5.23 V at tt. The
+the supply while its channel shields the oxide, is 5.24 V at tt. The
 specification asks for it to be reported, not bound.
 
 5 Offset and trim
@@ -210,9 +268,9 @@ specification asks for it to be reported, not bound.
 ----------
 
 The 20 mismatch samples of the trim bench at tt gave offsets before trim
-from -3.55 to +5.41 mV (mean 1.02 mV, standard deviation 2.56 mV) and
-after trim from 0.020 to 0.460 mV in magnitude. With the 27 C code held,
-the largest offset over 3.0 and 3.6 V and -40 and 125 C was 1.946 mV.
+from -3.65 to +7.57 mV (mean 0.38 mV, standard deviation 2.74 mV) and
+after trim from 0.005 to 0.400 mV in magnitude. With the 27 C code held,
+the largest offset over 3.0 and 3.6 V and -40 and 125 C was 2.013 mV.
 
 .. image:: plots/trim_offsets.png
 
@@ -286,8 +344,12 @@ section 9 instead of a tester.
 
 ``make trim-population`` trims 1,000 parts of the model at the tt
 parameters, with part offsets drawn (seed 1) from a normal distribution of
-the mean and standard deviation of the 20 transistor offsets of section
-5.1. Its results are below. The model's step is linear and exact, so
+the mean and standard deviation of the 20 transistor offsets of the trim
+bench in the sign-off run of commit f3e959b, on the circuits before the
+vcmi and bootstrapped-switch changes of the array and single-ended step.
+Those offsets (mean 1.02 mV, standard deviation 2.56 mV) differ from the
+present ones of section 5.1 (0.38 mV and 2.74 mV); the run was not
+repeated on them. Its results are below. The model's step is linear and exact, so
 these figures show the search and the step size, not the DAC's own
 nonlinearity, which the transistor samples of section 5.1 include.
 
@@ -327,7 +389,9 @@ build/trim_population/codes.csv.
 ================
 
 The average supply current at 3.3 V, 27 C, typical process and 1 MS/s is
-0.343 mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
+0.433 mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
+Of it, 0.1 mA runs in the vcmi diode, which holds vcmi against the top
+plates' track current of a single-ended input.
 The reference current comes on top of it, and a high trim pin draws up to
 5 uA more.
 
@@ -466,7 +530,7 @@ scale, the aperture delay from two 4 mV/ns ramps through zero at the hold
 edge, the settling time constant from the time at which a full-scale step
 stays within 1 % of its final value, and the trim step from codes 16 and
 48. The values are listed below, from ``make model-params`` run once on the
-circuits of commit 638e577 (``signoff sim`` of the model bench at the four
+circuits of commit 277615c (``signoff sim`` of the model bench at the four
 corners). The specification holds the agreement at tt only, where CI
 measures it again. The other corners' agreement comes from that one run.
 
@@ -485,33 +549,33 @@ measures it again. The other corners' agreement comes from that one run.
      - 0.999765
    * - cubic term (1/V2)
      - -8.6e-6
-     - -10.2e-6
+     - -10.5e-6
      - -16.5e-6
      - -14.4e-6
    * - offset (mV)
      - 0.006
-     - 0.005
+     - 0.004
      - 0.004
      - 0.007
    * - settling time constant (ns)
-     - 12.05
-     - 12.62
-     - 14.13
-     - 11.75
+     - 12.06
+     - 12.66
+     - 14.12
+     - 11.71
    * - trim step (mV)
      - 0.817
      - 0.712
      - 1.006
      - 1.003
    * - aperture delay (ns)
-     - -0.340
-     - -0.598
-     - -1.636
-     - -0.270
+     - -0.339
+     - -0.597
+     - -1.632
+     - -0.268
    * - largest difference from the transistors on the SFDR record (mV)
      - 0.007
-     - 0.011
-     - 0.042
+     - 0.012
+     - 0.043
      - 0.007
 
 The aperture delay is negative: the sample reflects the input about
@@ -549,13 +613,13 @@ below.
      - 106.3 dB
      - 0.014 mV (0.018 LSB)
    * - slow_cold
-     - 104.8 dB
-     - 0.017 mV (0.021 LSB)
+     - 104.6 dB
+     - 0.017 mV (0.022 LSB)
    * - slow_hot
      - 100.6 dB
      - 0.027 mV (0.034 LSB)
    * - fast_hot
-     - 101.8 dB
+     - 101.9 dB
      - 0.023 mV (0.030 LSB)
 
 Every corner meets the specification's 66 dB and its 72 dB stretch, and
@@ -568,7 +632,8 @@ term does not describe is in the transistor SFDR of section 4 only.
 =======
 
 The figures of this datasheet come from the runs below. The circuits,
-layout, benches and model are the same in every run.
+layout and benches of the CI run are those of this datasheet's commit;
+the other runs name the circuits that they ran on.
 
 .. list-table::
    :header-rows: 1
@@ -576,20 +641,25 @@ layout, benches and model are the same in every run.
    * - Run
      - View
      - Sections
-   * - ``.ci/run`` on a fresh clone of commit 239d140, 2026-12-25, which
+   * - ``.ci/run`` on a fresh clone of commit 277615c, 2026-12-25, which
        calls ``signoff run`` on signoff/ota_core.toml and
-       signoff/fujeta.toml (30 minutes 24 seconds on 8 cores)
+       signoff/fujeta.toml (22 minutes 33 seconds on 8 cores)
      - extracted core, other blocks schematic, and the model in the model
        bench
      - 4, 5.1, 5.2, 6, 8.1 to 8.3, 9.3
+   * - ``make cm-table`` at commit 277615c, named in the document Held error
+       against the input common mode
+     - extracted core, other blocks schematic
+     - 3, 4
    * - ``make model-params``, ``signoff sim`` of the model bench at the four
-       corners on the circuits of commit 638e577
+       corners on the circuits of commit 277615c
      - extracted core, other blocks schematic
      - 9.2
    * - ``make model-records`` on the parameter files of 9.2
      - model
      - 9.4
-   * - ``make trim-population`` at commit 966508c
+   * - ``make trim-population`` at commit 966508c, on the offsets of the
+       sign-off run of commit f3e959b
      - model
      - 5.4
    * - ``make area`` and ``make layout-plot``

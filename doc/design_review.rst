@@ -207,8 +207,10 @@ and the test or run that covers it.
      - removes margin
      - XMON at 0.4u/0.6u finishes charging the switch gate while the clamp
        still holds the plate.
-     - Row device_stress at every corner: 3.509 V at fast_hot in the CI
-       run named in the README, with the extracted core.
+     - Row device_stress at every corner, and the own row
+       device_stress_margin (at most 3.5 V): 3.449 V at fast_hot in the CI
+       run named in the README, with the extracted core (failure log, note
+       4.8).
    * - S3
      - The rail's reservoir of 48,000 um2 of gate would have dominated the
        macro's area.

@@ -362,11 +362,15 @@ run that made them.
    and array benches ran at 10 ns at all four corners, but in the CI run of
    commit 2d988eb the planted crossed-flip fault stopped the function bench
    the same way 78 ns into the run, so the fault check got no figure and
-   failed. Every deck but the array bench now takes 5 ns, with which the
-   faulted function bench ran and gave 2975 mV of held error at tt, and the
-   start-up bench also ran at 8 ns. The array bench, which no planted fault
-   changes, keeps 10 ns, with which it ran at every corner in that CI run.
-   The bias loop's step failure at 10 ns was not traced further.
+   failed. The decks then took 5 ns, with which the faulted function bench
+   ran and gave 2975 mV of held error at tt. The array bench, which no
+   planted fault changes, keeps 10 ns, with which it ran at every corner in
+   that CI run. At 5 ns the start-up bench still stopped the same way at the
+   crossing corner ss_bcs_3v6, 5.4 us into its ramp (``make crossings`` at
+   commit 277615c), so it is back at its 2 ns print step with no larger
+   internal step, and it ran at the four corners and the six crossing
+   corners. The stress bench never left its 1 ns step. The bias loop's step
+   failure was not traced further.
 
 8.3 Start-up figure read the first sample only
    The start-up bench read its first held sample 1.0005 us after the

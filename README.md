@@ -121,7 +121,7 @@ The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
-called by `make test` in `.ci/run` on a fresh clone of commit 239d140,
+called by `make test` in `.ci/run` on a fresh clone of commit 277615c,
 2026-12-25 (the circuits, layout, benches and model of this README's
 commit are the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
 worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
@@ -129,30 +129,39 @@ specification, where the row runs at all four.
 
 | Figure | Limit | View | tt | Worst (corner) |
 |---|---|---|---|---|
-| held error, full-scale staircase, 8 levels | at most 5 mV | extracted core | 0.347 mV | 0.443 mV (fast_hot) |
+| held error, full-scale staircase, 8 levels | at most 5 mV | extracted core | 0.345 mV | 0.443 mV (fast_hot) |
 | settling error 400 ns after the hold edge, 3.2 Vpp step | at most 0.5 mV | extracted core | 0.001 mV | 0.003 mV (slow_hot) |
 | settling error, signoff/ota_core.toml (settling_extracted) | at most 0.5 mV | extracted core | 0.001 mV | 0.003 mV (slow_hot) |
 | phase margin, differential hold loop | at least 60 deg | extracted core | 81.3 deg | 80.7 deg (slow_cold) |
-| phase margin, common-mode loop | at least 60 deg | extracted core | 88.4 deg | 88.4 deg (slow_cold) |
+| phase margin, common-mode loop | at least 60 deg | extracted core | 88.3 deg | 88.3 deg (slow_cold) |
 | held-output noise, track plus hold, estimate from .noise at 125 C | at most 200 uV rms | extracted core | 141.5 uV (track 73.3, hold 121.1) | 147.5 uV (fast_hot) |
 | OTA's part of the hold noise at 125 C (own figure, no limit) | | extracted core | 117.4 uV, 0.940 of the hold noise power | |
-| device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V | extracted core | 3.217 V (xswp.xmdrop, gate-drain) | 3.509 V (fast_hot, xswp.xmdrop) |
-| sampling switch gate to bulk (own figure, no limit) | | extracted core | 5.23 V | |
-| start-up, 90 % supply to the first sample that stays within 5 mV | at most 20 us | extracted core | 1.0005 us | 1.0005 us (all four) |
-| SFDR, 64-sample coherent record, 3.0 Vpp at 29/64 MHz | at least 66 dB (stretch 72) | extracted core | 107.3 dB | 101.3 dB (slow_hot) |
-| average supply current at 1 MS/s | at most 0.8 mA | extracted core | 0.343 mA | tt only |
-| offset after the trim search, 20 mismatch samples | at most 0.6 mV | extracted core | 0.020 to 0.460 mV | tt only |
-| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | extracted core | 0.385 to 1.946 mV | tt only |
-| trim code distance from the nearer end | at least 1 | extracted core | 25 to 31 codes | tt only |
-| offset before trim, 20 mismatch samples | | extracted core | -3.55 to +5.41 mV | |
-| trim step at the held output, from each search | | extracted core | 0.802 to 0.847 mV | |
+| device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V, and 3.5 V (own row device_stress_margin) | extracted core | 3.170 V (xswn.xmclmp, gate-drain) | 3.449 V (fast_hot, xclock.xmr2p, drain-source) |
+| sampling switch gate to bulk (own figure, no limit) | | extracted core | 5.24 V | |
+| start-up, 90 % supply to the first sample that stays within 5 mV, zero before the 90 % point | at most 20 us | extracted core | 0 us (ready 8.0005 us into the 10 us ramp, at 2.64 V) | 0.0005 us (slow_cold and slow_hot, ready at 9.0005 us) |
+| SFDR, 64-sample coherent record, 3.0 Vpp at 29/64 MHz | at least 66 dB (stretch 72) | extracted core | 107.8 dB | 102.5 dB (fast_hot) |
+| average supply current at 1 MS/s | at most 0.8 mA | extracted core | 0.433 mA | tt only |
+| offset after the trim search, 20 mismatch samples | at most 0.6 mV | extracted core | 0.005 to 0.400 mV | tt only |
+| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | extracted core | 0.093 to 2.013 mV | tt only |
+| trim code distance from the nearer end | at least 1 | extracted core | 23 to 31 codes | tt only |
+| offset before trim, 20 mismatch samples | | extracted core | -3.65 to +7.57 mV | |
+| trim step at the held output, from each search | | extracted core | 0.787 to 0.828 mV | |
 | trim step from codes 16 and 48, no mismatch (own row) | 0.7 to 0.9 mV | extracted core | 0.817 mV | tt only |
 | trim span, code 63 less code 0, no mismatch (own row) | at least 45 mV | extracted core | 51.8 mV | tt only |
 | vdd - vddl, clock stopped 3 us, then running (own rows) | 0.2 to 0.35 V | extracted core | 0.266 to 0.300 V | 0.236 V (slow_hot) to 0.321 V (fast_hot) |
 | switch_rail phase margin, clock stopped (own row) | at least 60 deg | extracted core | 81.2 deg | 77.3 deg (slow_cold) |
 | switch_rail phase margin, running clock's average load (own row) | at least 60 deg | extracted core | 77.9 deg | 71.7 deg (slow_cold) |
-| largest vddl dip after a clock edge (own figure, no limit) | | extracted core | 33.3 mV | 38.2 mV (fast_hot) |
+| largest vddl dip after a clock edge (own figure, no limit) | | extracted core | 33.5 mV | 37.5 mV (fast_hot) |
 | model against transistors, largest difference on the 64 samples of the SFDR record | at most 1 mV | model and extracted core | 0.007 mV | tt only |
+| held error, ADC array both at vocm - 0.5 V (own row array_low) | at most 5 mV | extracted core | 0.346 mV | 0.467 mV (fast_hot) |
+| held error, ADC array both at vocm + 0.5 V (own row array_high) | at most 5 mV | extracted core | 0.348 mV | 0.442 mV (fast_hot) |
+| held error, outp's array at vocm - 0.5 V, outn's at vocm + 0.5 V (own row array_split) | at most 5 mV | extracted core | 0.346 mV | 0.442 mV (fast_hot) |
+| settling error 400 ns after the hold edge, array joined at vocm - 0.5 V (own row array_settling) | at most 0.5 mV | extracted core | 0.010 mV | 0.015 mV (fast_hot) |
+| held error, single-ended 2.8 Vpp staircase (own row single_function) | at most 5 mV | extracted core | 0.187 mV | 0.289 mV (fast_hot) |
+| held error, single-ended, both arrays at vocm - 0.5 V (own row single_array_low) | at most 5 mV | extracted core | 0.197 mV | 3.549 mV (fast_hot) |
+| held error, single-ended, both arrays at vocm + 0.5 V (own row single_array_high) | at most 5 mV | extracted core | 0.187 mV | 0.257 mV (fast_hot) |
+| SFDR, single-ended 2.8 Vpp record at 29/64 MHz (own row single_sfdr) | at least 66 dB | extracted core | 86.0 dB | 72.8 dB (slow_hot) |
+| held error, single-ended, both arrays at vss, joins 20 ns into hold (stretch row array_vss, outside the stated load) | printed only | extracted core | 93.0 mV | 196.5 mV (fast_hot) |
 
 The rail's loop bench connects the blocks itself, with the rail's sense
 port apart, and uses the same extracted core. Each trim sample took 10 readings
@@ -259,12 +268,28 @@ exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 ## 7 CI run time
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
-the folder that holds the locked limits, an empty HOME, 8 cores) took
-30 minutes 24 seconds from start to end. Its test command, `make test`,
-took 1821 s. Of that, the Python tests took 26 s, `signoff run` on
-signoff/ota_core.toml about one minute, and on signoff/fujeta.toml 1639 s
-on the rows and 83 s on the planted faults. The file times of its run folders show
-the model bench starting after the 20 trim samples and the SFDR runs had
-begun, and ending last, 11 minutes later, most of it the 80 us transistor
-record. The target is 30 minutes on 8 cores, which this run
-missed by 24 seconds.
+the folder that holds the locked limits, an empty HOME, 8 cores, nothing
+else running) took 22 minutes 33 seconds from start to end, against a
+target of 30 minutes. Its test command, `make test`, took 1350 s. Of that,
+the Python tests took 24 s, `signoff run` on signoff/ota_core.toml 29 s on
+its rows and faults after drawing and extracting the core, and on
+signoff/fujeta.toml 1222 s on the rows and 62 s on the planted faults.
+
+The file times of its 91 run folders give 9,421 s of simulation in all,
+1,178 s when spread over 8 cores, so the rows ran close to fully packed.
+The longest runs were the eight SFDR records (80 us of simulated time at
+the four corners, differential and single-ended), 344 to 379 s each, the
+model bench at tt, 370 s, most of it its own 80 us record, and the 20 trim
+samples, 144 s each on average. The array rows took 24 runs and the
+single-ended staircase 4. The time was found by giving the transient decks
+a largest internal step of 5 ns (10 ns for the array bench) in place of
+their 1 ns print step, all but the stress and start-up benches (failure
+log, note 8.2). On the same circuits at tt, before
+the vcmi change, that moved the differential SFDR from 107.34 to 107.31 dB
+and the single-ended one from 72.135 to 72.141 dB (`signoff sim` runs of
+the sfdr bench). It also came from listing the single-ended record first
+among the own rows, so that it starts beside the locked rows' records
+rather than after them: the CI run of commit 2d988eb, with the record
+listed last, spent 1,358 s on the rows. No row, corner or sample was dropped. The previous step's
+CI run, with 1 ns steps and without the array and single-ended rows, took
+30 minutes 24 seconds.
