@@ -641,9 +641,9 @@ the other runs name the circuits that they ran on.
    * - Run
      - View
      - Sections
-   * - ``.ci/run`` on a fresh clone of commit 277615c, 2026-12-25, which
+   * - ``.ci/run`` on a fresh clone of commit 9d4517c, 2026-12-25, which
        calls ``signoff run`` on signoff/ota_core.toml and
-       signoff/fujeta.toml (22 minutes 33 seconds on 8 cores)
+       signoff/fujeta.toml (23 minutes 41 seconds on 8 cores)
      - extracted core, other blocks schematic, and the model in the model
        bench
      - 4, 5.1, 5.2, 6, 8.1 to 8.3, 9.3

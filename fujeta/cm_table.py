@@ -97,9 +97,10 @@ def table(runs, corners, shifts, run_name):
                   "",
                   "Full scale 2.8 Vpp on inp, with inn held at vdd/2 plus the shift. The",
                   "stated single-ended use is the zero shift only; the other rows lie",
-                  "outside it and show how far the reference may move. From +0.3 V the",
-                  "top of the range lies above the supply at 3.0 and 3.3 V, and within",
-                  "0.1 V of it at 3.6 V.",
+                  "outside it and show how far the reference may move. At -0.6 V the",
+                  "bottom of the range lies below vss at every supply; from +0.3 V its",
+                  "top lies above the supply at 3.0 and 3.3 V and within 0.1 V of it",
+                  "at 3.6 V.",
                   ""]
         body, single_misses = grid(runs, "single", corners, shifts, lambda shift: shift == 0)
         lines += body

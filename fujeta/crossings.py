@@ -82,7 +82,7 @@ def read_results(text):
 
 def read_limits(paths):
     """Limit words of each row's figure, for the table, from the configuration and its includes."""
-    limits = {}
+    limits, fallback = {}, {}
     pending = [Path(path) for path in paths]
     while pending:
         path = pending.pop()
@@ -90,11 +90,17 @@ def read_limits(paths):
         if "include" in config:
             pending.append(Path(config["include"]))
         for row in config.get("spec", []):
-            if "samples" in row or row.get("corners") == ["tt"]:
+            if "samples" in row or row.get("corners") == ["tt"] or row.get("stretch"):
                 continue
-            limits.setdefault(row["figure"],
-                              f"{bound_text(row.get('min'), row.get('max'))} ({row['name']})")
-    return limits
+            # A row run at its own deck settings (single-ended, an array
+            # level) judges other runs than the table's, so it names a
+            # figure's limit only where no plain row does.
+            word = f"{bound_text(row.get('min'), row.get('max'))} ({row['name']})"
+            if "at" in row and set(row["at"]) - {"temp", "vdd"}:
+                fallback.setdefault(row["figure"], word)
+            else:
+                limits.setdefault(row["figure"], word)
+    return {**fallback, **limits}
 
 
 def read_corners(path, names):

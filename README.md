@@ -121,7 +121,7 @@ The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
-called by `make test` in `.ci/run` on a fresh clone of commit 277615c,
+called by `make test` in `.ci/run` on a fresh clone of commit 9d4517c,
 2026-12-25 (the circuits, layout, benches and model of this README's
 commit are the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
 worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
@@ -181,9 +181,10 @@ outside the specification's four: ff at 3.0 V and 125 C, ff at 3.6 V and
 -40 C, and ss with fast passives and ff with slow passives, each at 3.0 and
 3.6 V. It runs from crossings/crossings.toml, outside signoff/, so CI does
 not run it. The document Crossing corners holds every figure of its one
-run, at commit 4ff3db9, and lists no miss. The closest figures to their
-limits were device stress, 3.576 V with ss and fast passives at 3.6 V and
--40 C, and the rail's drop, 0.334 V with ff at 3.6 V and -40 C.
+run, at commit 9d4517c, and lists no miss. The closest figures to their
+limits were device stress, 3.454 V with ss and fast passives at 3.6 V and
+-40 C against the own 3.5 V row (3.576 V before the changes of failure
+note 4.8), and the rail's drop, 0.333 V with ff at 3.6 V and -40 C.
 
 ## 5 The ADC's array and single-ended input
 
@@ -214,10 +215,24 @@ at 100 uA (failure log, note 8.4). The tightest of these rows is
 single_array_low at fast_hot: the lowest top plate on a single-ended top
 sample with both arrays at the low edge.
 
+Outside CI, the single-ended array bench ran with one array at each edge
+in both orders, and with every join 20 ns into hold, at the four corners
+(`signoff sim` of the array bench at commit 277615c, 32 runs with both
+arrays alike or split). The largest held error of a split case was
+0.410 mV (fast_hot, stepped joins) and 0.675 mV with every join at 20 ns;
+with both arrays at the low edge and every join at 20 ns it was 0.778 mV,
+against 3.549 mV with the stepped joins of the row, whose join 1 ns before
+the hold edge puts the top plate lowest (-0.324 V).
+
 `make cm-table` runs the function bench with the input common mode moved
 from vdd/2 by -0.6 to +0.6 V at the four corners, differential and
 single-ended, and writes the document Held error against the input common
-mode (doc/cm_table.rst), which the datasheet cites.
+mode, which the datasheet cites. In its run at commit 277615c
+the differential staircase held within 0.33 to 0.61 mV at every shift and
+corner. The single-ended one, outside its stated use once the reference
+moves, passed at -0.3 V at every corner and missed at -0.6 V at slow_hot
+(9.7 mV), at +0.3 V at fast_hot (21.4 mV) and at +0.6 V at every corner,
+where inp runs beyond a rail or to within 0.1 V of vdd.
 
 ## 6 Set-up and test
 
@@ -269,27 +284,27 @@ exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
 the folder that holds the locked limits, an empty HOME, 8 cores, nothing
-else running) took 22 minutes 33 seconds from start to end, against a
-target of 30 minutes. Its test command, `make test`, took 1350 s. Of that,
-the Python tests took 24 s, `signoff run` on signoff/ota_core.toml 29 s on
+else running) took 23 minutes 41 seconds from start to end, against a
+target of 30 minutes. Its test command, `make test`, took 1418 s. Of that,
+the Python tests took 26 s, `signoff run` on signoff/ota_core.toml 33 s on
 its rows and faults after drawing and extracting the core, and on
-signoff/fujeta.toml 1222 s on the rows and 62 s on the planted faults.
+signoff/fujeta.toml 1282 s on the rows and 62 s on the planted faults.
 
-The file times of its 91 run folders give 9,421 s of simulation in all,
-1,178 s when spread over 8 cores, so the rows ran close to fully packed.
+The file times of its 91 run folders give 9,878 s of simulation in all,
+1,235 s when spread over 8 cores, so the rows ran close to fully packed.
 The longest runs were the eight SFDR records (80 us of simulated time at
-the four corners, differential and single-ended), 344 to 379 s each, the
-model bench at tt, 370 s, most of it its own 80 us record, and the 20 trim
-samples, 144 s each on average. The array rows took 24 runs and the
+the four corners, differential and single-ended), 338 to 404 s each, the
+model bench at tt, 403 s, most of it its own 80 us record, and the 20 trim
+samples, 149 s each on average. The array rows took 24 runs and the
 single-ended staircase 4. The time was found by giving the transient decks
 a largest internal step of 5 ns (10 ns for the array bench) in place of
 their 1 ns print step, all but the stress and start-up benches (failure
-log, note 8.2). On the same circuits at tt, before
-the vcmi change, that moved the differential SFDR from 107.34 to 107.31 dB
-and the single-ended one from 72.135 to 72.141 dB (`signoff sim` runs of
-the sfdr bench). It also came from listing the single-ended record first
-among the own rows, so that it starts beside the locked rows' records
-rather than after them: the CI run of commit 2d988eb, with the record
-listed last, spent 1,358 s on the rows. No row, corner or sample was dropped. The previous step's
-CI run, with 1 ns steps and without the array and single-ended rows, took
-30 minutes 24 seconds.
+log, note 8.2). On the same circuits at tt, before the vcmi change, that
+moved the differential SFDR from 107.34 to 107.31 dB and the single-ended
+one from 72.135 to 72.141 dB (`signoff sim` runs of the sfdr bench). It
+also came from listing the single-ended record first among the own rows,
+so that it starts beside the locked rows' records rather than after them:
+the CI run of commit 2d988eb, with the record listed last, spent 1,358 s
+on the rows. No row, corner or sample was dropped. The previous step's CI
+run, with 1 ns steps and without the array and single-ended rows, took 30
+minutes 24 seconds.
