@@ -2,19 +2,18 @@
 # cm_table.py                 held error against the input common mode
 # -----------------------------------------------------------------------------
 # Reads what `signoff sim` printed for the function bench run with --at
-# cmshift=... at the four corners, and writes the datasheet's table of the
-# held error against the input common mode of the differential input.
+# cmshift=... at the four corners, and writes the datasheet's tables of the
+# held error against the input common mode, differential and single-ended.
 
 import argparse
 import re
 from pathlib import Path
 
 from fujeta import MeasurementError, command_line
-from fujeta.crossings import NUMBER
+from fujeta.crossings import PAIR
 
 # "function tt cmshift=-0.3: level=-1.6..1.6, held_error_mv=0.35, ..."
 RESULT = re.compile(r"^function (\w+) ((?:\w+=\S+ ?)+): (.*)$")
-FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 LIMIT_MV = 5.0
 
 
@@ -32,7 +31,7 @@ def read_runs(text):
         mode = "single" if float(params.get("single", 0)) else "differential"
         figures = {}
         for item in rest.split(", "):
-            pair = FIGURE.match(item.strip())
+            pair = PAIR.match(item.strip())
             if pair:
                 figures[pair[1]] = float(pair[2])
         needed = ("held_error_mv", "cm_in_min_v", "cm_in_max_v")
