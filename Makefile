@@ -132,3 +132,13 @@ datasheet-plots:
 
 area:
 	$(PYTHON) -m fujeta.area spice/*.spice
+
+# ---- sampling delay of the single-ended record, outside CI ----------------------
+DELAY_CORNER := slow_hot
+DELAY_OUT    := build/delayfit/se_$(DELAY_CORNER)
+
+.PHONY: delay-fit
+delay-fit: extract
+	signoff sim $(CONFIG) sfdr --corner $(DELAY_CORNER) --at single=1 --at amp=1.4 --out $(DELAY_OUT)
+	for run in $(DELAY_OUT)/spec/sfdr/$(DELAY_CORNER)_*; do \
+	  $(PYTHON) -m fujeta.delay_fit $$run --amplitude 1.4 || exit 1; done
