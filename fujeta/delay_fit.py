@@ -16,7 +16,9 @@ from fujeta.sfdr_bench import FIRST_READ, PERIOD, RECORD, SAMPLES, SIGNAL_BIN, r
 from fujeta.spectrum import held_samples
 
 # Each read lies 400 ns after the falling edge of the bench's clock source at
-# its 50 % point, and that edge is the time origin of the fitted delay.
+# its 50 % point, and that edge is the time origin of the fitted delay. A
+# constant delay and the input's phase are one parameter, so the phase found
+# from the data gives d0 only because the bench's sine is zero at t = 0.
 READ_AFTER_EDGE   = 400e-9
 FREQUENCY         = SIGNAL_BIN / (RECORD * PERIOD)
 AMPLITUDE         = 1.5          # bench default
