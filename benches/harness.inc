@@ -42,16 +42,17 @@ XCLN    outn     0        cap_cmim w=36.44u l=36.44u
 * ---- settled start ----------------------------------------------------------
 * The run starts in hold with the outputs at the common mode. The top plates
 * and vcmfb hold only charge, so bench switches tie them, and the outputs, to
-* the levels they settle at (vcmi, vbn where the CMFB balances, and vdd/2)
-* for the operating point, and open at 50 to 60 ns, before the first clock
-* edge. ngspice's DC homotopies have failed on this macro at some corners
-* and mismatch draws, and its fallback, a pseudo-transient, ignores .ic, so a
-* .ic start then left the outputs and vcmfb wherever that fallback stopped.
+* the levels they settle at (the top-plate level, vbn where the CMFB
+* balances, and vdd/2) for the operating point, and open at 50 to 60 ns,
+* before the first clock edge. ngspice's DC homotopies have failed on this
+* macro at some corners and mismatch draws, and its fallback, a
+* pseudo-transient, ignores .ic, so a .ic start then left the outputs and
+* vcmfb wherever that fallback stopped.
 Vinitc  initc    0        PWL(0 1 50n 1 60n 0)
 Vinitv  initv    0        {vdd/2}
 Sinitp  outp        initv      initc 0  swinit
 Sinitn  outn        initv      initc 0  swinit
-Sinittp xdut.tp     xdut.vcmi  initc 0  swinit
-Sinittn xdut.tn     xdut.vcmi  initc 0  swinit
+Sinittp xdut.tp     xdut.xsampler.lev  initc 0  swinit
+Sinittn xdut.tn     xdut.xsampler.lev  initc 0  swinit
 Sinitfb xdut.vcmfb  xdut.vbn   initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15

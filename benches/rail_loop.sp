@@ -35,8 +35,8 @@ Vt5      trim5    0        {vdd}
 
 * ---- macro with the rail opened at sense ------------------------------------
 XRAIL    vdd 0 rail sense                        switch_rail
-XCLOCK   vddl 0 clk p1e p1eb p1 p1b p2 p2b       clock_gen
-XBIAS    vdd 0 iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
+XCLOCK   vddl 0 clk p1eb p1 p1b p2 p2b       clock_gen
+XBIAS    vdd 0 iref vbp vbpc vbn vbnc vocm  bias_gen
 XOTA     vdd 0 tn tp outp outn vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
@@ -44,7 +44,7 @@ XTRIM    vddl 0 0 0 0 0 0 trim5
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
 XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
-XSAMPLER vddl vdd 0 inp inn outp outn tp tn vcmi p1e p1 p1b p2 p2b  sampler
+XSAMPLER vddl vdd 0 inp inn outp outn tp tn vbp vbn p1eb p1 p1b p2 p2b  sampler
 XCLP     outp     0        cap_cmim w=36.44u l=36.44u
 XCLN     outn     0        cap_cmim w=36.44u l=36.44u
 
@@ -63,8 +63,8 @@ Vinitc   initc    0        PWL(0 1 50n 1 60n 0)
 Vinitv   initv    0        {vdd/2}
 Sinitp   outp     initv    initc 0  swinit
 Sinitn   outn     initv    initc 0  swinit
-Sinittp  tp       vcmi     initc 0  swinit
-Sinittn  tn       vcmi     initc 0  swinit
+Sinittp  tp       xsampler.lev  initc 0  swinit
+Sinittn  tn       xsampler.lev  initc 0  swinit
 Sinitfb  vcmfb    vbn      initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
 

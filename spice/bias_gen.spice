@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* bias_gen.spice                     cascode bias lines, vcmi and vocm
+* bias_gen.spice                     cascode bias lines and vocm
 * ----------------------------------------------------------------------------
 
-.subckt bias_gen vdd vss iref vbp vbpc vbn vbnc vcmi vocm
+.subckt bias_gen vdd vss iref vbp vbpc vbn vbnc vocm
 
 * ---- reference diode -------------------------------------------------------
 XMRC   iref   vbnc   nref   vss   sg13_hv_nmos w=9.6u  l=1.2u ng=2   ; folding cascode at 10/75, same drain voltage
@@ -35,21 +35,6 @@ XMN3C  vbpc   vbnc   nn3    vss   sg13_hv_nmos w=9.6u  l=1.2u ng=2   ; folding c
 XMPC   vbpc   vbpc   nrp    vdd   sg13_hv_pmos w=25.6u l=1u   ng=16  ; load cascode at 10/75
 XRP    vdd    nrp    vss    rppd  w=0.5u l=65u                       ; 0.34 V at 10 uA, sets the load margin
 
-* ---- vcmi ------------------------------------------------------------------
-* One diode near its zero-temperature-coefficient point holds vcmi within
-* 1.08 to 1.20 V. Two weak-inversion diodes would drift about -3 mV/K.
-* With a single-ended input the top plates' track current, up to 8 uA, does
-* not cancel between the sides and flows into vcmi. The diode's 1/gm then
-* sets how far vcmi, and with it the top-plate switches' resistance and the
-* sampling delay, follows the input: at 10 uA it moved 0.43 V and the
-* single-ended SFDR was 56 dB at slow_hot. Ten times the current at the same
-* current density keeps the level and its temperature behaviour and cuts
-* 1/gm tenfold.
-XMP4   np4    vbp    vdd    vdd   sg13_hv_pmos w=256u l=1u   ng=160 ; 160 trim units, 100 uA, also sources the plates' current
-XMP4C  vcmi   vbpc   np4    vdd   sg13_hv_pmos w=256u l=1u   ng=160 ; 160 cascode units
-XMD1   vcmi   vcmi   vss    vss   sg13_hv_nmos w=10u   l=1.4u ng=10  ; strong inversion, 1.1 V at 100 uA, ten times the gm
-XCV    vcmi   vss    cap_cmim w=50u l=50u                            ; 3.75 pF reservoir for the top-plate recharge
-
 * ---- vocm ------------------------------------------------------------------
 XRV1   vdd    vocm   vss    rhigh w=0.5u l=200u                      ; 0.63 Mohm, 2.6 uA at 3.3 V
 XRV2   vocm   vss    vss    rhigh w=0.5u l=200u                      ; 0.63 Mohm
@@ -60,6 +45,5 @@ XCWBN  vbn    vss    cparasitic c=20f
 XCWBC  vbnc   vss    cparasitic c=20f
 XCWBP  vbp    vss    cparasitic c=20f
 XCWPC  vbpc   vss    cparasitic c=20f
-XCWCM  vcmi   vss    cparasitic c=20f
 
 .ends bias_gen

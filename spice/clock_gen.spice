@@ -2,7 +2,7 @@
 * clock_gen.spice                    clock buffer and non-overlap phases
 * ----------------------------------------------------------------------------
 
-.subckt clock_gen vddl vss clk p1e p1eb p1 p1b p2 p2b
+.subckt clock_gen vddl vss clk p1eb p1 p1b p2 p2b
 
 * ---- input buffer ----------------------------------------------------------
 * clk swings to vdd, above vddl. It enters through an NMOS pass device with its
@@ -26,25 +26,23 @@ XMT1PB  track p2    tmid1 vddl  sg13_hv_pmos w=8u   l=0.5u
 XMT1K   tmid1 p2b   vddl  vddl  sg13_hv_pmos w=0.5u l=0.5u        ; least size, only tmid1's junctions to hold
 
 * ---- track delay line ------------------------------------------------------
-XMD1N   del1  track vss   vss   sg13_hv_nmos w=2u   l=0.6u        ; fanout near 4 into the p1e driver
+XMD1N   del1  track vss   vss   sg13_hv_nmos w=2u   l=0.6u        ; fanout near 4 into del2
 XMD1P   del1  track vddl  vddl  sg13_hv_pmos w=5u   l=0.5u
 XMD2N   del2  del1  vss   vss   sg13_hv_nmos w=4u   l=0.6u        ; fans out to the p1eb driver and the delay line
 XMD2P   del2  del1  vddl  vddl  sg13_hv_pmos w=10u  l=0.5u
 XMD3N   del3  del2  vss   vss   sg13_hv_nmos w=2u   l=0.6u
 XMD3P   del3  del2  vddl  vddl  sg13_hv_pmos w=5u   l=0.5u
-XMD4N   del4  del3  vss   vss   sg13_hv_nmos w=1u   l=0.6u        ; drives 150 fF, sets the p1e to p1 gap
+XMD4N   del4  del3  vss   vss   sg13_hv_nmos w=1u   l=0.6u        ; drives 150 fF, sets the p1eb to p1 gap
 XMD4P   del4  del3  vddl  vddl  sg13_hv_pmos w=2.5u l=0.5u
 XCD4    del4  vss   cap_cmim w=10u l=10u                            ; 150 fF, a long channel instead let del4 overshoot by 0.8 V
 XMD5N   del5  del4  vss   vss   sg13_hv_nmos w=2u   l=0.6u
 XMD5P   del5  del4  vddl  vddl  sg13_hv_pmos w=5u   l=0.5u
 
-* ---- p1e and p1eb drivers --------------------------------------------------
-XMP1EN  p1e   del1  vss   vss   sg13_hv_nmos w=4u   l=0.6u ng=2   ; 0.3 pF in about 0.5 ns
-XMP1EP  p1e   del1  vddl  vddl  sg13_hv_pmos w=10u  l=0.5u ng=2
-XMPEBN  p1eb  del2  vss   vss   sg13_hv_nmos w=4u   l=0.6u ng=2   ; as the p1e driver
+* ---- p1eb driver ----------------------------------------------------------
+XMPEBN  p1eb  del2  vss   vss   sg13_hv_nmos w=4u   l=0.6u ng=2   ; sharp edge, it sets the sampling instant
 XMPEBP  p1eb  del2  vddl  vddl  sg13_hv_pmos w=10u  l=0.5u ng=2
 
-* ---- p1 driver, four stages after p1e --------------------------------------
+* ---- p1 driver, three stages after p1eb -----------------------------------
 XMP1N   p1    del5  vss   vss   sg13_hv_nmos w=6u   l=0.6u ng=2   ; 0.4 pF in about 0.5 ns
 XMP1P   p1    del5  vddl  vddl  sg13_hv_pmos w=14u  l=0.5u ng=2
 
@@ -82,7 +80,6 @@ XMP2BN  p2b   hdel2 vss   vss   sg13_hv_nmos w=6u   l=0.6u ng=2   ; as the p2 dr
 XMP2BP  p2b   hdel2 vddl  vddl  sg13_hv_pmos w=16u  l=0.5u ng=2
 
 * ---- wire loads ------------------------------------------------------------
-XCP1E   p1e   vss   cparasitic c=10f
 XCP1EB  p1eb  vss   cparasitic c=10f
 XCP1    p1    vss   cparasitic c=10f
 XCP1B   p1b   vss   cparasitic c=10f

@@ -14,8 +14,8 @@
 
 * ---- supplies, clocks and bias ----------------------------------------------
 XRAIL    vdd vss vddl vddl                         switch_rail
-XCLOCK   vddl vss clk p1e p1eb p1 p1b p2 p2b       clock_gen
-XBIAS    vdd vss iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
+XCLOCK   vddl vss clk p1eb p1 p1b p2 p2b       clock_gen
+XBIAS    vdd vss iref vbp vbpc vbn vbnc vocm  bias_gen
 
 * ---- hold amplifier with its trim cells -------------------------------------
 XOTA     vdd vss tn tp outp outn vcmfb vbp vbpc vbn vbnc
@@ -27,6 +27,6 @@ XTRIM    vddl vss trim0 trim1 trim2 trim3 trim4 trim5
 XCMFB    vdd vss outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
 
 * ---- sampling network -------------------------------------------------------
-XSAMPLER vddl vdd vss inp inn outp outn tp tn vcmi p1e p1 p1b p2 p2b  sampler
+XSAMPLER vddl vdd vss inp inn outp outn tp tn vbp vbn p1eb p1 p1b p2 p2b  sampler
 
 .ends fujeta

@@ -7,7 +7,7 @@
 
 .include bootstrap_switch.spice
 
-.subckt sampler vddl vdd vss inp inn outp outn tp tn vcmi p1e p1 p1b p2 p2b
+.subckt sampler vddl vdd vss inp inn outp outn tp tn vbp vbn p1eb p1 p1b p2 p2b
 
 * ---- input switches ---------------------------------------------------------
 XSWP    vddl vss inp bp p1 p1b                    bootstrap_switch
@@ -17,9 +17,28 @@ XSWN    vddl vss inn bn p1 p1b                    bootstrap_switch
 XCSP    tp   bp   cap_cmim w=36.44u l=36.44u      ; 2 pF, kT/C of 64 uV a side
 XCSN    tn   bn   cap_cmim w=36.44u l=36.44u
 
+* ---- top-plate level ---------------------------------------------------------
+* The top plates are sampled against lev, which follows the input common mode
+* with a slope of 0.7 to 0.83, near 0.85, the share of Cs in the top-plate
+* node. At the flip most of the common part of the bottom plates' step then
+* cancels, and the plates settle the hold within 0.7 to 1.45 V whatever the
+* input common mode, so an ADC array joining the outputs does not take them
+* below vss. The switches' gate is driven to sense, the follower's gate, and
+* their source sits on lev, so their overdrive is the follower's and their
+* resistance and opening instant do not move with the level.
+XRLP    inp   sense vss  rhigh w=0.5u l=160u              ; 0.5 Mohm, 0.16 mV at each input through 100 ohm at full scale
+XRLN    inn   sense vss  rhigh w=0.5u l=160u
+XMLU    sense vbp   vdd  vdd  sg13_hv_pmos w=6.4u l=1u ng=4  ; 2.5 uA, puts sense about 0.6 V above the input common mode
+XCLS    sense vss   cap_cmim w=14u l=14u                  ; 300 fF, sense dips under 0.7 V while the switch gates charge
+XRLF    vdd   fdrn  vss  rppd  w=1u l=34u                 ; 9 kohm, keeps the follower under 3.5 V when lev dips at the start of track
+XMLF    fdrn  sense lev  vss  sg13_hv_nmos w=4u l=0.6u    ; switch length, so its Vgs carries their threshold and body effect
+XMLS    lev   vbn   vss  vss  sg13_hv_nmos w=102.4u l=3u ng=16  ; 40 uA, the plates' track current moves the overdrive a few percent
+
 * ---- top-plate switches -----------------------------------------------------
-XMTP    tp   p1e  vcmi vss  sg13_hv_nmos w=10u l=0.6u ng=2  ; 0.4 kohm at vcmi, 1 ns with Cs
-XMTN    tn   p1e  vcmi vss  sg13_hv_nmos w=10u l=0.6u ng=2
+XMTP    tp    gtop  lev  vss  sg13_hv_nmos w=32u l=0.6u ng=8   ; about 0.5 kohm at the follower's overdrive
+XMTN    tn    gtop  lev  vss  sg13_hv_nmos w=32u l=0.6u ng=8
+XMGP    gtop  p1eb  sense sense sg13_hv_pmos w=2u l=0.5u        ; own well on sense, so gtop reaches sense within 5 ns
+XMGN    gtop  p1eb  vss  vss  sg13_hv_nmos w=4u l=0.6u         ; opens the switches 1 ns before p1 falls
 
 * ---- flip switches ----------------------------------------------------------
 XMFPN   bp   p2   outp vss  sg13_hv_nmos w=40u l=0.6u ng=8  ; with XMFPP under 300 ohm over 0.7 to 2.3 V
@@ -38,6 +57,8 @@ XCWBP   bp   vss  cparasitic c=40f                ; bottom-plate route to both s
 XCWBN   bn   vss  cparasitic c=40f
 XCWOP   outp vss  cparasitic c=60f                ; output route to the pin
 XCWON   outn vss  cparasitic c=60f
-XCWVI   vcmi vss  cparasitic c=20f
+XCWSE   sense vss cparasitic c=15f                ; level circuit to the gate inverter
+XCWLV   lev  vss  cparasitic c=30f                ; level to both switches
+XCWGT   gtop vss  cparasitic c=20f                ; gate line to both switches
 
 .ends sampler

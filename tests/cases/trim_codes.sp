@@ -4,9 +4,10 @@
 * ----------------------------------------------------------------------------
 * The caller supplies the models of its process and passives, the parameter
 * vdd and the temperature, and names them in its title line. The case prints
-* that title and the supply and temperature that it ran at. The OTA outputs are held at vdd/2
-* and its inputs at vcmi, so the folding nodes sit at their operating level
-* and each steering switch carries the current that it injects.
+* that title and the supply and temperature that it ran at. The OTA outputs
+* are held at vdd/2 and its inputs at 1.1 V, near the top plates' hold
+* level, so the folding nodes sit at their operating level and each steering
+* switch carries the current that it injects.
 
 .include ../../spice/bias_gen.spice
 .include ../../spice/switch_rail.spice
@@ -25,13 +26,14 @@
 Vdd     vdd      0        {vdd}
 Vref    refsup   0        {vdd}
 Iref    refsup   iref     10u
-Xbias   vdd 0 iref vbp vbpc vbn vbnc vcmi vocm  bias_gen
+Xbias   vdd 0 iref vbp vbpc vbn vbnc vocm  bias_gen
 Xrail   vdd 0 vddl vddl  switch_rail
 Btemp   temper   0        V=temper
 
 * ---- core at its operating point -------------------------------------------
 Vout    out      0        {vdd/2}
-Xcore   vdd 0 vcmi vcmi out out vbn vbp vbpc vbn vbnc
+Vin     in       0        1.1
+Xcore   vdd 0 in in out out vbn vbp vbpc vbn vbnc
 +       selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +       dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
 Xdec    vddl 0 trim0 trim1 trim2 trim3 trim4 trim5
