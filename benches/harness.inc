@@ -53,5 +53,10 @@ Sinitp  outp        initv      initc 0  swinit
 Sinitn  outn        initv      initc 0  swinit
 Sinittp xdut.tp     xdut.vcmi  initc 0  swinit
 Sinittn xdut.tn     xdut.vcmi  initc 0  swinit
-Sinitfb xdut.vcmfb  xdut.vbn   initc 0  swinit
+Binitfb xdut.vcmfb  0          I=v(initc)*(v(xdut.vcmfb) - v(xdut.vbn) - fbstart)/1k
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* vcmfb settles 12 to 17 mV below vbn over the corners. It starts 14 mV
+* below, through 1 kohm like the switches, which puts the first held common
+* mode within 9 mV of its settled value in place of 55 mV.
+.param fbstart=-14m

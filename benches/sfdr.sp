@@ -3,10 +3,10 @@
 * sfdr.sp                          64 held samples of a 29/64 MHz sine
 * ----------------------------------------------------------------------------
 * 3.0 Vpp differential at 29/64 MHz, sampled at 1 MS/s: 64 samples hold
-* exactly 29 periods. Sixteen samples run in first, because the CMFB removes
-* 0.28 of a common-mode error a period and the first sample lies up to 55 mV
-* below the steady common mode (vcmfb starts at vbn and settles 16 mV lower
-* at tt). The record is checked for a settled output common mode before its
+* exactly 29 periods. Eight samples run in first. vcmfb starts within 3 mV
+* of its settled level, which puts the first sample within about 12 mV of the
+* steady output common mode, and the CMFB removes 0.28 of that error a
+* period. The record is checked for a settled output common mode before its
 * spectrum is taken.
 
 .param code=32
@@ -21,11 +21,51 @@ Vclk clksrc 0 PULSE(0 {vdd} 100n 1n 1n 499n 1u)
 Vhp  sigp cm  SIN(0 {wp*amp} 453.125k)
 Vhn  cm  sign SIN(0 {wn*amp} 453.125k)
 
+* ---- ADC arrays -------------------------------------------------------------
+* array=1 joins a 2 pF array to each output through 100 ohm from 5 ns to 450 ns
+* after every hold edge, and never resets it. While apart, an ideal sample and
+* hold drives each array to the voltage it left with plus arrayshift, the
+* offset of the ADC's reference from vocm, so every join brings the previous
+* sample. Both arrays start at vdd/2 plus arrayshift.
+.param array=0 arrayshift=0
+.if (array == 1)
+Vjoin     joinc     0         PULSE(0 1 605.5n 0.1n 0.1n 444.9n 1u)
+Vshift    shift     0         {arrayshift}
+Vfill     fillc     0         PWL(0 1 50n 1 60n 0)
+Vstart    start     0         {vdd/2}
+Rjoinp    outp      joinp     100
+Rjoinn    outn      joinn     100
+Sjoinp    joinp     arrp      joinc 0    swjoin
+Sjoinn    joinn     arrn      joinc 0    swjoin
+XCAP      arrp      0         cap_cmim w=36.44u l=36.44u
+XCAN      arrn      0         cap_cmim w=36.44u l=36.44u
+
+* sample while joined, restore while apart
+Efollowp  followp   0         arrp  0    1
+Efollown  follown   0         arrn  0    1
+Ssamplep  heldp     followp   joinc 0    swsample
+Ssamplen  heldn     follown   joinc 0    swsample
+Cheldp    heldp     0         1p
+Cheldn    heldn     0         1p
+Sfillp    heldp     start     fillc 0    swsample
+Sfilln    heldn     start     fillc 0    swsample
+Erestorep restorep  shift     heldp 0    1
+Erestoren restoren  shift     heldn 0    1
+Srestorep arrp      restorep  0 joinc    swrestore
+Srestoren arrn      restoren  0 joinc    swrestore
+
+* At each leave the sample opens first, the join next and the restore closes
+* last, so that the held value never sees the restore.
+.model swjoin    sw vt=0.5  vh=0.1 ron=1  roff=1e12
+.model swsample  sw vt=0.8  vh=0.1 ron=1k roff=1e12
+.model swrestore sw vt=-0.2 vh=0.1 ron=1k roff=1e12
+.endif
+
 .control
 set num_threads=1
-save outp outn sigp sign
-tran 1n 80.05u 0 5n
-write sfdr.raw outp outn
+save outp outn sigp sign clk xdut.tp xdut.tn
+tran 1n 72.05u 0 5n
+write sfdr.raw outp outn clk xdut.tp xdut.tn
 
 * ---- input common mode covered ----------------------------------------------
 let common = (v(sigp) + v(sign))/2

@@ -4,8 +4,8 @@
 * ----------------------------------------------------------------------------
 * 3.0 Vpp differential at 7/16 MHz, sampled at 1 MS/s: 16 samples hold
 * exactly 7 periods, and the first eight harmonics fall in distinct bins.
-* Sixteen samples run in first, as in the sign-off SFDR bench, so that the
-* output common mode has settled when the record starts at 17 us. The
+* Eight samples run in first, as in the sign-off SFDR bench, so that the
+* output common mode has settled when the record starts at 9 us. The
 * sign-off figure stays that of the 64-sample record.
 
 .param code=32
@@ -19,13 +19,13 @@ Vhn  cm  sign SIN(0 0.75 437.5k)
 .control
 set num_threads=1
 save outp outn
-tran 1n 32.05u
+tran 1n 24.05u
 write sfdr.raw outp outn
 
 * ---- held common mode, first and last sample of the record -----------------
 let cm = (v(outp) + v(outn))/2
-meas tran cm_first find cm at=17.0005u
-meas tran cm_last  find cm at=32.0005u
+meas tran cm_first find cm at=9.0005u
+meas tran cm_last  find cm at=24.0005u
 let cm_drift_mv = 1000*abs(cm_last - cm_first)
 print cm_drift_mv
 .endc
