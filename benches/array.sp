@@ -3,16 +3,20 @@
 * array.sp                         staircase with a 2 pF array joining each side
 * ----------------------------------------------------------------------------
 * The function bench's staircase, with the ADC's array added to the fixed
-* 2 pF load of each output. Each array is reset to its own level (vocm plus
-* levelp or leveln) while apart and joins its output through 100 ohm once a
+* 2 pF load of each output. The array joins its output through 100 ohm once a
 * period, at a moment that steps through the window from the start of track
-* to 20 ns into hold. The last level is held for 2 us, and its error 400 ns
-* after the hold edge against the final value is the settling figure.
-* single=1 drives inp alone with inn at vdd/2, and fs sets the differential
-* full scale.
+* to 20 ns into hold, and leaves 450 ns after the hold edge. The last level is
+* held for 2 us, and its error 400 ns after the hold edge against the final
+* value is the settling figure. single=1 drives inp alone with inn at vdd/2,
+* and fs sets the differential full scale.
+*
+* Two kinds of array are modelled. previous=0 resets each array while apart
+* to its own level (vocm plus levelp or leveln). previous=1 keeps what it left
+* with, plus arrayshift while apart, so each join brings the previous sample;
+* run it with order=1, so that each level follows its opposite.
 
 .param code=32
-.param levelp=-0.5 leveln=-0.5
+.param levelp=-0.5 leveln=-0.5 previous=0 arrayshift=0
 .include harness.inc
 
 * ---- clock, held low from 10.1 us -------------------------------------------
@@ -25,9 +29,13 @@ Vstop clksrc clkrun PWL(0 0 10.1u 0 10.101u {-vdd} 10.6u {-vdd} 10.601u 0
 
 * ---- ADC arrays ---------------------------------------------------------------
 * The arrays join 20 ns into hold in the two warm-up periods and jK ns from
-* the hold edge that samples level K (negative in track), leave 450 ns after
-* the hold edge, and stay joined through the stretched last hold.
-.param j0=-500 j1=20 j2=-250 j3=5 j4=-100 j5=0 j6=-20 j7=-1
+* the hold edge that samples the K-th level played (negative in track), leave
+* 450 ns after the hold edge, and stay joined through the stretched last hold.
+* The previous-sample kind joins its first two levels, the bottom and the top
+* with order=1, beside the hold edge and the others 20 ns into hold.
+.param j0={previous ? -1 : -500} j1={previous ? 5 : 20}  j2={previous ? 20 : -250}
+.param j3={previous ? 20 : 5}    j4={previous ? 20 : -100} j5={previous ? 20 : 0}
+.param j6={previous ? 20 : -20}  j7={previous ? 20 : -1}
 Vjoin  joinc   0      PWL(0 0 {600.5n+20n} 0 {600.5n+20n+0.1n} 1
 +                      1050.5n 1 1050.6n 0
 +                      {1600.5n+20n} 0 {1600.5n+20n+0.1n} 1
@@ -47,11 +55,36 @@ Vjoin  joinc   0      PWL(0 0 {600.5n+20n} 0 {600.5n+20n+0.1n} 1
 +                      {8600.5n+j6*1n} 0 {8600.5n+j6*1n+0.1n} 1
 +                      9050.5n 1 9050.6n 0
 +                      {9600.5n+j7*1n} 0 {9600.5n+j7*1n+0.1n} 1)
+.if (previous == 1)
+* While joined an ideal sample and hold follows each array. While apart it
+* drives the array to the held voltage plus arrayshift. At each leave the
+* sample opens first, the join next and the restore closes last, so that
+* the held value never sees the restore. Both arrays start at vdd/2 plus
+* arrayshift.
+Vshift    shift     0         {arrayshift}
+Vfill     fillc     0         PWL(0 1 50n 1 60n 0)
+Vstart    start     0         {vdd/2}
+Efollowp  followp   0         arrp  0    1
+Efollown  follown   0         arrn  0    1
+Ssamplep  heldp     followp   joinc 0    swsample
+Ssamplen  heldn     follown   joinc 0    swsample
+Cheldp    heldp     0         1p
+Cheldn    heldn     0         1p
+Sfillp    heldp     start     fillc 0    swsample
+Sfilln    heldn     start     fillc 0    swsample
+Erestorep restorep  shift     heldp 0    1
+Erestoren restoren  shift     heldn 0    1
+Srestorep arrp      restorep  0 joinc    swrestore
+Srestoren arrn      restoren  0 joinc    swrestore
+.model swsample  sw vt=0.8  vh=0.1 ron=1k roff=1e12
+.model swrestore sw vt=-0.2 vh=0.1 ron=1k roff=1e12
+.else
 * Levels are clipped at the rails, so levelp=-9 leaves that array at vss.
 Vlevp  levp    0      {min(max(vdd/2+levelp, 0), vdd)}
 Vlevn  levn    0      {min(max(vdd/2+leveln, 0), vdd)}
 Sresp  arrp    levp   0 joinc  swreset
 Sresn  arrn    levn   0 joinc  swreset
+.endif
 Sjoinp joinp   arrp   joinc 0  swjoin
 Sjoinn joinn   arrn   joinc 0  swjoin
 Rjoinp outp    joinp  100
@@ -63,7 +96,7 @@ XCAN   arrn    0      cap_cmim w=36.44u l=36.44u
 
 .control
 set num_threads=1
-save outp outn sigp sign xdut.tp xdut.tn
+save outp outn sigp sign xdut.tp xdut.tn clk
 tran 1n 11.65u 0 10n
 let diff = v(outp) - v(outn)
 let input = v(sigp) - v(sign)
@@ -93,10 +126,31 @@ meas tran tp_max_v max v(xdut.tp) from=2.1u to=11.65u
 meas tran tn_min_v min v(xdut.tn) from=2.1u to=11.65u
 meas tran tn_max_v max v(xdut.tn) from=2.1u to=11.65u
 
+* ---- lowest plate in hold, highest in track, from 2.1 us --------------------
+* Hold is clk below the middle of its swing. Points of the other phase are
+* moved 99 V out of reach of the extreme.
+let middle = (vecmax(v(clk)) + vecmin(v(clk)))/2
+let after = time ge 2.1e-6
+let hold = (v(clk) lt middle)*after
+let track = (v(clk) gt middle)*after
+if vecmax(v(clk)) - vecmin(v(clk)) < 1
+  echo "Error: the clock does not swing, so hold and track are unknown"
+  quit 1
+end
+if vecmax(hold)*vecmax(track) < 1
+  echo "Error: no hold or no track points after 2.1 us"
+  quit 1
+end
+let lower = v(xdut.tn) + (v(xdut.tp) - v(xdut.tn))*(v(xdut.tp) lt v(xdut.tn))
+let upper = v(xdut.tn) + (v(xdut.tp) - v(xdut.tn))*(v(xdut.tp) gt v(xdut.tn))
+let plate_hold_min_v = vecmin(lower + 99*(1 - hold))
+let plate_track_max_v = vecmax(upper - 99*(1 - track))
+
 * ---- input common mode covered ----------------------------------------------
 let common = (v(sigp) + v(sign))/2
 let cm_in_min_v = vecmin(common)
 let cm_in_max_v = vecmax(common)
-print held_error_mv offset_mv settle_error_mv tp_min_v tp_max_v tn_min_v tn_max_v cm_in_min_v cm_in_max_v
+print held_error_mv offset_mv settle_error_mv tp_min_v tp_max_v tn_min_v tn_max_v
+print plate_hold_min_v plate_track_max_v cm_in_min_v cm_in_max_v
 .endc
 .end

@@ -2,6 +2,10 @@
 # test_sfdr_bench.py                   held record of the sfdr bench
 # -----------------------------------------------------------------------------
 
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -198,3 +202,75 @@ def test_no_track_before_the_first_read_fails():
     with pytest.raises(MeasurementError, match="no track"):
         sfdr_bench.plate_extremes(time, clock(time), [np.full(time.size, VCMI)], 50e-9)
 
+
+# ---- the array bench's plate figures, run in ngspice ---------------------------
+
+ARRAY_BENCH = Path(__file__).resolve().parent.parent / "benches" / "array.sp"
+PRINTED = re.compile(r"^(plate_hold_min_v|plate_track_max_v)\s*=\s*(\S+)", re.M)
+
+# Hold runs from 600.5 ns + k us, track from 100.5 ns + k us; the figures
+# start at 2.1 us.
+DIP_IN_HOLD = "2.70u 1.1 2.71u -0.3 2.72u -0.3 2.73u 1.1"
+RISE_IN_TRACK = "4.30u 1.1 4.31u 1.9 4.32u 1.9 4.33u 1.1"
+OUT_OF_REACH = ("1.70u 1.1 1.71u -0.8 1.72u -0.8 1.73u 1.1 "
+                "3.30u 1.1 3.31u -0.6 3.32u -0.6 3.33u 1.1 "
+                "4.80u 1.1 4.81u 2.5 4.82u 2.5 4.83u 1.1")
+
+
+def plate_block():
+    """The array bench's control lines that measure the plates in hold and track."""
+    lines = ARRAY_BENCH.read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("* ---- lowest plate"))
+    last = next(index for index in range(first + 1, len(lines)) if lines[index].startswith("* ----"))
+    return lines[first:last]
+
+
+def run_plates(folder, plus, minus, clock_high=VDD):
+    waves = [f"Vtp tp ground PWL(0 1.1 {plus} 6u 1.1)" if plus else "",
+             f"Vtn tn ground PWL(0 1.1 {minus} 6u 1.1)" if minus else "",
+             "Rtp tp ground 1k" if plus else "",
+             "Rtn tn ground 1k" if minus else ""]
+    deck = ["* plates of the array bench",
+            f"Vclk clk 0 PULSE(0 {clock_high} 100n 1n 1n 499n 1u)",
+            "Rclk clk 0 1k",
+            ".subckt plates ground",
+            *[line for line in waves if line],
+            ".ends",
+            "Xdut 0 plates",
+            ".control",
+            "set num_threads=1",
+            "tran 1n 6u 0 10n",
+            *plate_block(),
+            "print plate_hold_min_v plate_track_max_v",
+            ".endc",
+            ".end", ""]
+    (folder / "plates.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "plates.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=60)
+    found = {name: float(value) for name, value in PRINTED.findall(done.stdout)}
+    return done.returncode, found, "error" in (done.stdout + done.stderr).lower()
+
+
+def test_array_bench_plates_known_answer(tmp_path):
+    code, found, error = run_plates(tmp_path, f"{DIP_IN_HOLD} {OUT_OF_REACH}", RISE_IN_TRACK)
+    assert code == 0 and not error
+    assert found["plate_hold_min_v"] == pytest.approx(LOW_IN_HOLD, abs=1e-6)
+    assert found["plate_track_max_v"] == pytest.approx(HIGH_IN_TRACK, abs=1e-6)
+
+
+def test_array_bench_plates_in_either_order(tmp_path):
+    code, found, error = run_plates(tmp_path, RISE_IN_TRACK, f"{DIP_IN_HOLD} {OUT_OF_REACH}")
+    assert code == 0 and not error
+    assert found["plate_hold_min_v"] == pytest.approx(LOW_IN_HOLD, abs=1e-6)
+    assert found["plate_track_max_v"] == pytest.approx(HIGH_IN_TRACK, abs=1e-6)
+
+
+def test_array_bench_plates_missing_plate_fails(tmp_path):
+    # ngspice exits 0 here; its error line voids the run under signoff
+    code, found, error = run_plates(tmp_path, DIP_IN_HOLD, None)
+    assert error and not found
+
+
+def test_array_bench_plates_still_clock_fails(tmp_path):
+    code, found, error = run_plates(tmp_path, DIP_IN_HOLD, RISE_IN_TRACK, clock_high=0.2)
+    assert code != 0 and error and not found
