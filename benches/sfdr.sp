@@ -29,7 +29,7 @@ Vhn  cm  sign SIN(0 {wn*amp} 453.125k)
 * sample. Both arrays start at vdd/2 plus arrayshift.
 .param array=0 arrayshift=0
 .if (array == 1)
-Vjoin     joinc     0         PULSE(0 1 605.5n 0.1n 0.1n 444.9n 1u)
+Vjoin     joinc     0         PULSE(0 {array} 605.5n 0.1n 0.1n 444.9n 1u)
 Vshift    shift     0         {arrayshift}
 Vfill     fillc     0         PWL(0 1 50n 1 60n 0)
 Vstart    start     0         {vdd/2}
