@@ -12,10 +12,17 @@ from fujeta.spice_session import SpiceSession
 from fujeta.trim import search
 
 ROOT = Path(__file__).resolve().parent.parent
-READ_AT = "3.0005u"
-RUN_TO = "3.05u"
-PERIODS = 3
 HELD_CONDITIONS = ((3.0, -40.0), (3.0, 125.0), (3.6, -40.0), (3.6, 125.0))
+
+# ---- reading ----------------------------------------------------------------
+# One clock period, read 400 ns after the first hold edge. The common-mode
+# loop is still settling from the start levels then, with 0.71 of its error
+# left a period, and a mismatch sample's held offset follows the common mode
+# by up to about 0.25 mV/V. The reading lies within about 10 uV of the third
+# period's, near a hundredth of a trim step.
+PERIODS = 1
+READ_AT = "1.0005u"
+RUN_TO  = "1.05u"
 
 # Codes above 32 inject into foldp, which raises outp - outn.
 SLOPE_SIGN = 1

@@ -4,7 +4,7 @@
 
 import pytest
 
-from fujeta import MeasurementError
+from fujeta import MeasurementError, command_line
 from fujeta import trim_bench
 
 
@@ -36,3 +36,136 @@ def test_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
         trim_bench.main([])
+
+
+# ---- reading time -----------------------------------------------------------
+
+SUFFIX = {"n": 1e-9, "u": 1e-6}
+
+
+def nanoseconds(text):
+    """A SPICE time with an n or u suffix in ns."""
+    number, suffix = text[:-1], text[-1]
+    if suffix not in SUFFIX:
+        raise ValueError(f"time {text!r} has no n or u suffix")
+    return float(number) * SUFFIX[suffix] / 1e-9
+
+
+def clock():
+    """Delay, rise, high time and period of the deck's clock in ns."""
+    text = trim_bench.deck("header.spice", "cells.spice")
+    line = next(line for line in text.splitlines() if line.startswith("Vclk "))
+    low, high, delay, rise, fall, width, period = line.split("PULSE(")[1].rstrip(")").split()
+    return nanoseconds(delay), nanoseconds(rise), nanoseconds(width), nanoseconds(period)
+
+
+def test_nanoseconds_reads_both_suffixes():
+    assert nanoseconds("1.0005u") == pytest.approx(1000.5)
+    assert nanoseconds("499n") == pytest.approx(499.0)
+    with pytest.raises(ValueError):
+        nanoseconds("3.05")
+
+
+def test_reading_is_400_ns_after_the_last_hold_edge():
+    delay, rise, width, period = clock()
+    hold_edge = delay + rise + width + (trim_bench.PERIODS - 1) * period
+    assert nanoseconds(trim_bench.READ_AT) - hold_edge == pytest.approx(400.5)
+
+
+def test_first_period_reading():
+    assert trim_bench.PERIODS == 1
+    assert nanoseconds(trim_bench.READ_AT) == pytest.approx(1000.5)
+
+
+def test_run_ends_in_hold_after_the_reading():
+    delay, rise, width, period = clock()
+    next_track_edge = delay + trim_bench.PERIODS * period
+    assert nanoseconds(trim_bench.READ_AT) < nanoseconds(trim_bench.RUN_TO) < next_track_edge
+
+
+# ---- search on a stand-in simulator -----------------------------------------
+
+# Linear part, -1.1 mV before trim and 0.8 mV a code: code 33 leaves -0.3 mV,
+# code 34 +0.5 mV.
+ASKED = [32, 48, 40, 36, 34, 33]
+
+
+class Part:
+    """ngspice stand-in whose held offset shifts with supply and temperature."""
+
+    value = trim_bench.SpiceSession.value
+
+    def __init__(self, shifts, answer=None):
+        self.shifts = shifts
+        self.answer = answer
+        self.asked = []
+        self.last_command = ""
+        self.last_output = ""
+
+    def __call__(self, deck, cwd=None):
+        assert (cwd / deck).is_file()
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
+
+    def reset(self, parameters, temperature):
+        self.code = parameters["code"]
+        self.vdd = parameters["vdd"]
+        self.temperature = temperature
+        self.stop = None
+
+    def command(self, text):
+        self.last_command = text
+        self.last_output = ""
+        if text.startswith("tran "):
+            self.stop = text.split()[2]
+        elif text.startswith("meas "):
+            assert text.endswith(f"at={trim_bench.READ_AT}")
+            assert self.stop == trim_bench.RUN_TO
+            self.asked.append((self.code, self.vdd, self.temperature))
+            offset_mv = -1.1 + 0.8 * (self.code - 32) + self.shifts.get((self.vdd, self.temperature), 0.0)
+            self.last_output = self.answer if self.answer is not None else f"held = {offset_mv / 1000:.9e}\n"
+        return self.last_output
+
+
+@pytest.fixture
+def signoff(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+
+    def run(part):
+        monkeypatch.setattr(trim_bench, "SpiceSession", part)
+        return dict(line.split(" = ") for line in trim_bench.main([]))
+
+    return run
+
+
+@pytest.mark.parametrize("shifts, drift", [
+    ({(3.0, -40.0): 0.0, (3.0, 125.0): 1.5, (3.6, -40.0): -2.5, (3.6, 125.0): 0.2}, 2.8),
+    ({(3.0, -40.0): -1.0, (3.0, 125.0): 3.0, (3.6, -40.0): 0.5, (3.6, 125.0): 0.0}, 2.7),
+    ({}, 0.3),
+])
+def test_known_part(signoff, shifts, drift):
+    part = Part(shifts)
+    figures = {name: float(value) for name, value in signoff(part).items()}
+    assert [code for code, _, _ in part.asked[:len(ASKED)]] == ASKED
+    assert part.asked[len(ASKED):] == [(33, vdd, temperature) for vdd, temperature in trim_bench.HELD_CONDITIONS]
+    assert figures["code"] == 33 and figures["code_margin"] == 30
+    assert figures["offset_before_mv"] == pytest.approx(-1.1)
+    assert figures["offset_after_mv"] == pytest.approx(0.3)
+    assert figures["offset_drift_mv"] == pytest.approx(drift)
+    assert figures["step_mv"] == pytest.approx(0.8)
+    assert figures["readings"] == 10
+    assert figures["simulated_us"] == 10 * trim_bench.PERIODS
+
+
+@pytest.mark.parametrize("answer", ["", "held = twelve\n", "held = nan\n"])
+def test_missing_or_garbled_reading_fails(signoff, capsys, answer):
+    part = Part({}, answer=answer)
+    assert command_line(lambda argv: signoff(part), program="trim_bench") == 1
+    assert capsys.readouterr().out == ""
