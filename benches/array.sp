@@ -146,11 +146,18 @@ let upper = v(xdut.tn) + (v(xdut.tp) - v(xdut.tn))*(v(xdut.tp) gt v(xdut.tn))
 let plate_hold_min_v = vecmin(lower + 99*(1 - hold))
 let plate_track_max_v = vecmax(upper - 99*(1 - track))
 
+* The end of track, its last 20 ns before the hold edge at 600.5 ns in each
+* period, is the level the pair's inputs carry as the sample is taken; the
+* whole track adds the step at its start.
+let phase = time - 1e-6*floor(time/1e-6)
+let late = track*(phase ge 580e-9)*(phase lt 600.5e-9)
+let plate_track_end_max_v = vecmax(upper - 99*(1 - late))
+
 * ---- input common mode covered ----------------------------------------------
 let common = (v(sigp) + v(sign))/2
 let cm_in_min_v = vecmin(common)
 let cm_in_max_v = vecmax(common)
 print held_error_mv offset_mv settle_error_mv tp_min_v tp_max_v tn_min_v tn_max_v
-print plate_hold_min_v plate_track_max_v cm_in_min_v cm_in_max_v
+print plate_hold_min_v plate_track_max_v plate_track_end_max_v cm_in_min_v cm_in_max_v
 .endc
 .end

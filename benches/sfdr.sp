@@ -3,11 +3,13 @@
 * sfdr.sp                          64 held samples of a 29/64 MHz sine
 * ----------------------------------------------------------------------------
 * 3.0 Vpp differential at 29/64 MHz, sampled at 1 MS/s: 64 samples hold
-* exactly 29 periods. Eight samples run in first. vcmfb starts within 3 mV
-* of its settled level, which puts the first sample within about 12 mV of the
-* steady output common mode, and the CMFB removes 0.28 of that error a
-* period. The record is checked for a settled output common mode before its
-* spectrum is taken.
+* exactly 29 periods. Twelve samples run in first. vcmfb starts within
+* about 3 mV of its settled level, which put the first held common mode
+* 9.3 mV from its steady value in the single-ended record at slow_hot
+* (signoff sim, extracted core), and the CMFB removes 0.27 of that error a
+* period, which leaves about 0.3 mV at the last run-in sample. Before its
+* spectrum is taken, each run-in sample's common mode is compared with that
+* of its twin 64 samples later, which holds the same input.
 
 .param code=32
 .include harness.inc
@@ -64,7 +66,7 @@ Srestoren arrn      restoren  0 joinc    swrestore
 .control
 set num_threads=1
 save outp outn sigp sign clk xdut.tp xdut.tn
-tran 1n 72.05u 0 5n
+tran 1n 76.05u 0 5n
 write sfdr.raw outp outn clk xdut.tp xdut.tn
 
 * ---- input common mode covered ----------------------------------------------

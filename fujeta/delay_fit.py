@@ -12,7 +12,7 @@ import numpy as np
 
 from fujeta import MeasurementError, command_line, figure_line
 from fujeta import rawfile
-from fujeta.sfdr_bench import FIRST_READ, PERIOD, RECORD, SAMPLES, SIGNAL_BIN, record_start
+from fujeta.sfdr_bench import FIRST_READ, PERIOD, RECORD, SAMPLES, SIGNAL_BIN, settled_record
 from fujeta.spectrum import held_samples
 
 # Each read lies 400 ns after the falling edge of the bench's clock source at
@@ -158,12 +158,7 @@ def held_record(folder):
     minus = held_samples(time, rawfile.require(vectors, "outn", time.size), reads)
 
     # settled common mode
-    first = SAMPLES - RECORD
-    start = record_start(500.0 * (plus + minus))
-    if start > first:
-        raise MeasurementError(
-            f"the output common mode settles only at sample {start}, "
-            f"too late for a {RECORD}-sample record")
+    first = settled_record(500.0 * (plus + minus))
     return (plus - minus)[first:], reads[first:] - READ_AFTER_EDGE
 
 

@@ -14,27 +14,54 @@ from fujeta.spectrum import analyse, held_samples
 
 PERIOD = 1e-6
 FIRST_READ = 1.0005e-6
-SAMPLES = 72
+SAMPLES = 76
 RECORD = 64
 SIGNAL_BIN = 29
 SETTLED_MV = 1.0
 CLOCK_SWING_V = 1.0
+TRACK_END = 20e-9
 
 
 def record_start(common_mode_mv):
-    """First sample from which the common mode stays within 1 mV of its final value."""
-    final = float(np.mean(common_mode_mv[-8:]))
-    outside = np.flatnonzero(np.abs(common_mode_mv - final) > SETTLED_MV)
+    """First sample from which what is left of the common mode's start transient stays within 1 mV.
+
+    The input repeats every RECORD samples, so a sample and its twin RECORD
+    later hold the same input, and the same share of the common mode that the
+    input drives (a single-ended input moves the input common mode, and the
+    held output common mode follows it by about 2 mV a volt). Their difference
+    is the start transient, less its twin's far smaller share. Only samples
+    with a twin are judged.
+    """
+    common_mode_mv = np.asarray(common_mode_mv, dtype=float)
+    if common_mode_mv.size <= RECORD:
+        raise MeasurementError(
+            f"{common_mode_mv.size} samples leave no run-in sample with a twin {RECORD} later")
+    transient = common_mode_mv[:-RECORD] - common_mode_mv[RECORD:]
+    outside = np.flatnonzero(np.abs(transient) > SETTLED_MV)
     return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def settled_record(common_mode_mv):
+    """Index of the record's first sample, once the run-in's last sample is settled."""
+    first = len(common_mode_mv) - RECORD
+    start = record_start(common_mode_mv)
+    if start >= first:
+        raise MeasurementError(
+            f"the output common mode's start transient is within {SETTLED_MV} mV only from "
+            f"sample {start}; the run-in ends at sample {first - 1}, too late for a "
+            f"{RECORD}-sample record")
+    return first
 
 
 # ---- top plates in hold and in track ----------------------------------------
 
 def plate_extremes(time, clock, plates, first_read):
-    """Lowest plate with the clock low and highest with it high, from the track before first_read.
+    """Plates from the track before first_read: lowest in hold, highest in track, highest at its end.
 
-    plates holds the waveforms of both top plates. The periods start at the
-    rising clock edge that begins the track of the first read sample.
+    plates holds the waveforms of both top plates. Hold is the clock low. The
+    end of track is its last TRACK_END before each hold edge, the level the
+    pair's inputs carry as the sample is taken; the whole track adds the
+    step at its start, while the top-plate switches pull the plates back.
     """
     time = np.asarray(time, dtype=float)
     clock = np.asarray(clock, dtype=float)
@@ -56,7 +83,14 @@ def plate_extremes(time, clock, plates, first_read):
     in_track = inside & ~hold
     if not (in_hold.any() and in_track.any()):
         raise MeasurementError("the record's periods hold no hold or no track points")
-    return float(np.min(plates[:, in_hold])), float(np.max(plates[:, in_track]))
+    at_end = np.zeros(time.size, dtype=bool)
+    for edge in np.flatnonzero(~hold[:-1] & hold[1:]) + 1:
+        at_end |= (time >= time[edge] - TRACK_END) & (time < time[edge])
+    at_end &= in_track
+    if not at_end.any():
+        raise MeasurementError("no track of the record ends in a hold edge")
+    return (float(np.min(plates[:, in_hold])), float(np.max(plates[:, in_track])),
+            float(np.max(plates[:, at_end])))
 
 
 # ---- record -----------------------------------------------------------------
@@ -77,24 +111,20 @@ def main(argv=None):
     minus = held_samples(time, rawfile.require(vectors, "outn", time.size), times)
 
     common_mode_mv = 500.0 * (plus + minus)
-    start = record_start(common_mode_mv)
-    if start > SAMPLES - RECORD:
-        raise MeasurementError(
-            f"the output common mode settles within {SETTLED_MV} mV only at sample {start}, "
-            f"too late for a {RECORD}-sample record")
-    first = SAMPLES - RECORD
+    first = settled_record(common_mode_mv)
     record = (plus - minus)[first:]
     result = analyse(record, SIGNAL_BIN)
     spread = float(np.max(np.abs(common_mode_mv[first:] - np.mean(common_mode_mv[-8:]))))
 
     plates = [rawfile.require(vectors, name, time.size) for name in ("xdut.tp", "xdut.tn")]
-    lowest, highest = plate_extremes(time, rawfile.require(vectors, "clk", time.size), plates,
+    lowest, highest, settled = plate_extremes(time, rawfile.require(vectors, "clk", time.size), plates,
                                      times[first])
     return [figure_line("sfdr_db", result.sfdr_db),
             figure_line("fundamental_v", result.fundamental_v),
             figure_line("record_cm_mv", spread),
             figure_line("plate_hold_min_v", lowest),
-            figure_line("plate_track_max_v", highest)]
+            figure_line("plate_track_max_v", highest),
+            figure_line("plate_track_end_max_v", settled)]
 
 
 if __name__ == "__main__":

@@ -159,7 +159,9 @@ def main(argv=None):
     parser.add_argument("logfile", help="ngspice output holding `listing e`")
     parser.add_argument("rawfile", help="transient raw file holding every node voltage")
     parser.add_argument("--gate-bulk", metavar="PATTERN",
-                        help="shell pattern of the devices whose gate-to-bulk is reported")
+                        help="shell pattern of the input switches, whose gate-to-bulk is reported")
+    parser.add_argument("--top-gate-bulk", metavar="PATTERN",
+                        help="shell pattern of the top-plate switches, reported beside them")
     args = parser.parse_args(argv)
 
     with open(args.logfile, encoding="utf-8", errors="replace") as stream:
@@ -175,6 +177,10 @@ def main(argv=None):
         switch = gate_bulk(devices, waveforms, args.gate_bulk)
         lines += [figure_line("switch_vgb_v", switch.volts),
                   f"switch worst: {switch.device} {switch.pair}"]
+    if args.top_gate_bulk:
+        top = gate_bulk(devices, waveforms, args.top_gate_bulk)
+        lines += [figure_line("top_switch_vgb_v", top.volts),
+                  f"top switch worst: {top.device} {top.pair}"]
     return lines
 
 

@@ -4,9 +4,9 @@
 * ----------------------------------------------------------------------------
 * 3.0 Vpp differential at 7/16 MHz, sampled at 1 MS/s: 16 samples hold
 * exactly 7 periods, and the first eight harmonics fall in distinct bins.
-* Eight samples run in first, as in the sign-off SFDR bench, so that the
-* output common mode has settled when the record starts at 9 us. The
-* sign-off figure stays that of the 64-sample record.
+* Eight samples run in first, so that the output common mode has settled
+* when the record starts at 9 us. The sign-off figure stays that of the
+* 64-sample record, after its twelve-sample run-in.
 
 .param code=32
 .include ../benches/harness.inc

@@ -157,7 +157,7 @@ def test_record_of_wrong_length_fails():
 
 def test_unsettled_common_mode_fails(tmp_path):
     drift = np.zeros(sfdr_bench.SAMPLES)
-    drift[sfdr_bench.SAMPLES - sfdr_bench.RECORD] = 3.0
+    drift[sfdr_bench.SAMPLES - sfdr_bench.RECORD - 1] = 3.0
     folder = transient(tmp_path, held(1.5, 0.0, 0.5), common_mv=drift)
     with pytest.raises(MeasurementError, match="common mode"):
         delay_fit.main([str(folder)])

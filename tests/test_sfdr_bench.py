@@ -22,6 +22,7 @@ TRACK_LENGTH = 500e-9
 # Plate events inside the record: (plate, time from the period start, volts)
 LOW_IN_HOLD = -0.3
 HIGH_IN_TRACK = 1.9
+HIGH_AT_TRACK_END = 1.7
 
 
 def clock(time):
@@ -44,9 +45,11 @@ def plates(time, dip_on_plus=True):
 
     mark(dipping, record_period(first + 5) + 700e-9, LOW_IN_HOLD)
     mark(other, record_period(first + 9) + 200e-9, HIGH_IN_TRACK)
+    mark(dipping, record_period(first + 12) + 485e-9, HIGH_AT_TRACK_END)
     # Beyond these the figures must not look: before the record, or in the other phase
     mark(dipping, record_period(first - 1) + 700e-9, -0.9)
     mark(other, record_period(first - 1) + 200e-9, 2.6)
+    mark(other, record_period(first - 1) + 485e-9, 2.2)
     mark(other, record_period(first + 20) + 200e-9, -0.6)
     mark(dipping, record_period(first + 30) + 700e-9, 2.4)
     return (dipping, other) if dip_on_plus else (other, dipping)
@@ -117,11 +120,35 @@ def test_record_start_after_the_last_unsettled_sample():
     assert sfdr_bench.record_start(common) == 1
 
 
+def test_record_start_judges_a_sample_against_its_twin():
+    common = np.zeros(sfdr_bench.SAMPLES)
+    common[sfdr_bench.RECORD + 2] = 1.5
+    assert sfdr_bench.record_start(common) == 3
+    common[2] = 1.5
+    assert sfdr_bench.record_start(common) == 0
+
+
+def test_common_mode_that_follows_the_input_is_settled(tmp_path):
+    index = np.arange(sfdr_bench.SAMPLES)
+    follows = 1.5 * np.cos(2.0 * np.pi * sfdr_bench.SIGNAL_BIN * index / sfdr_bench.RECORD)
+    start = 9.0 * 0.73 ** index
+    assert sfdr_bench.record_start(follows) == 0
+    assert sfdr_bench.record_start(follows + start) == 7
+    assert figures(transient(tmp_path, follows + start))["record_cm_mv"] > 1.4
+    with pytest.raises(MeasurementError, match="common mode"):
+        sfdr_bench.main([str(transient(tmp_path, follows + 5.0 * start))])
+
+
 def test_late_settling_fails(tmp_path):
     drift = np.zeros(sfdr_bench.SAMPLES)
-    drift[sfdr_bench.SAMPLES - sfdr_bench.RECORD] = 3.0
+    drift[sfdr_bench.SAMPLES - sfdr_bench.RECORD - 1] = 3.0
     with pytest.raises(MeasurementError, match="common mode"):
         sfdr_bench.main([str(transient(tmp_path, drift))])
+
+
+def test_too_few_samples_for_a_twin_fail():
+    with pytest.raises(MeasurementError, match="twin"):
+        sfdr_bench.record_start(np.zeros(sfdr_bench.RECORD))
 
 
 def test_run_longer_than_the_samples_fails(tmp_path):
@@ -151,12 +178,14 @@ def test_plates_in_the_record(tmp_path):
     found = figures(transient(tmp_path))
     assert found["plate_hold_min_v"] == pytest.approx(LOW_IN_HOLD, abs=1e-9)
     assert found["plate_track_max_v"] == pytest.approx(HIGH_IN_TRACK, abs=1e-9)
+    assert found["plate_track_end_max_v"] == pytest.approx(HIGH_AT_TRACK_END, abs=1e-9)
 
 
 def test_plates_in_either_order(tmp_path):
     found = figures(transient(tmp_path, dip_on_plus=False))
     assert found["plate_hold_min_v"] == pytest.approx(LOW_IN_HOLD, abs=1e-9)
     assert found["plate_track_max_v"] == pytest.approx(HIGH_IN_TRACK, abs=1e-9)
+    assert found["plate_track_end_max_v"] == pytest.approx(HIGH_AT_TRACK_END, abs=1e-9)
 
 
 def test_plate_extremes_pick_the_worse_plate_in_both_orders():
@@ -165,11 +194,11 @@ def test_plate_extremes_pick_the_worse_plate_in_both_orders():
     higher = np.where((time > 2.2e-6) & (time < 2.3e-6), 1.8, VCMI)
     deeper = np.where((time > 1.75e-6) & (time < 1.8e-6), -0.25, VCMI)
     for pair in ((lower, deeper), (deeper, lower)):
-        low, _ = sfdr_bench.plate_extremes(time, clock(time), pair, 2.0005e-6)
+        low, _, _ = sfdr_bench.plate_extremes(time, clock(time), pair, 2.0005e-6)
         assert low == pytest.approx(-0.25)
     for pair in ((higher, lower), (lower, higher)):
-        low, high = sfdr_bench.plate_extremes(time, clock(time), pair, 2.0005e-6)
-        assert (low, high) == pytest.approx((-0.2, 1.8))
+        low, high, end = sfdr_bench.plate_extremes(time, clock(time), pair, 2.0005e-6)
+        assert (low, high, end) == pytest.approx((-0.2, 1.8, VCMI))
 
 
 def test_plate_periods_start_at_the_track_before_the_first_read():
@@ -206,12 +235,13 @@ def test_no_track_before_the_first_read_fails():
 # ---- the array bench's plate figures, run in ngspice ---------------------------
 
 ARRAY_BENCH = Path(__file__).resolve().parent.parent / "benches" / "array.sp"
-PRINTED = re.compile(r"^(plate_hold_min_v|plate_track_max_v)\s*=\s*(\S+)", re.M)
+PRINTED = re.compile(r"^(plate_hold_min_v|plate_track_max_v|plate_track_end_max_v)\s*=\s*(\S+)", re.M)
 
 # Hold runs from 600.5 ns + k us, track from 100.5 ns + k us; the figures
 # start at 2.1 us.
 DIP_IN_HOLD = "2.70u 1.1 2.71u -0.3 2.72u -0.3 2.73u 1.1"
 RISE_IN_TRACK = "4.30u 1.1 4.31u 1.9 4.32u 1.9 4.33u 1.1"
+RISE_AT_TRACK_END = "5.585u 1.1 5.59u 1.7 5.598u 1.7 5.605u 1.1"
 OUT_OF_REACH = ("1.70u 1.1 1.71u -0.8 1.72u -0.8 1.73u 1.1 "
                 "3.30u 1.1 3.31u -0.6 3.32u -0.6 3.33u 1.1 "
                 "4.80u 1.1 4.81u 2.5 4.82u 2.5 4.83u 1.1")
@@ -241,7 +271,7 @@ def run_plates(folder, plus, minus, clock_high=VDD):
             "set num_threads=1",
             "tran 1n 6u 0 10n",
             *plate_block(),
-            "print plate_hold_min_v plate_track_max_v",
+            "print plate_hold_min_v plate_track_max_v plate_track_end_max_v",
             ".endc",
             ".end", ""]
     (folder / "plates.sp").write_text("\n".join(deck))
@@ -252,17 +282,21 @@ def run_plates(folder, plus, minus, clock_high=VDD):
 
 
 def test_array_bench_plates_known_answer(tmp_path):
-    code, found, error = run_plates(tmp_path, f"{DIP_IN_HOLD} {OUT_OF_REACH}", RISE_IN_TRACK)
+    code, found, error = run_plates(tmp_path, f"{DIP_IN_HOLD} {OUT_OF_REACH}",
+                                    f"{RISE_IN_TRACK} {RISE_AT_TRACK_END}")
     assert code == 0 and not error
     assert found["plate_hold_min_v"] == pytest.approx(LOW_IN_HOLD, abs=1e-6)
     assert found["plate_track_max_v"] == pytest.approx(HIGH_IN_TRACK, abs=1e-6)
+    assert found["plate_track_end_max_v"] == pytest.approx(1.7, abs=1e-6)
 
 
 def test_array_bench_plates_in_either_order(tmp_path):
-    code, found, error = run_plates(tmp_path, RISE_IN_TRACK, f"{DIP_IN_HOLD} {OUT_OF_REACH}")
+    code, found, error = run_plates(tmp_path, f"{RISE_IN_TRACK} {RISE_AT_TRACK_END}",
+                                    f"{DIP_IN_HOLD} {OUT_OF_REACH}")
     assert code == 0 and not error
     assert found["plate_hold_min_v"] == pytest.approx(LOW_IN_HOLD, abs=1e-6)
     assert found["plate_track_max_v"] == pytest.approx(HIGH_IN_TRACK, abs=1e-6)
+    assert found["plate_track_end_max_v"] == pytest.approx(1.7, abs=1e-6)
 
 
 def test_array_bench_plates_missing_plate_fails(tmp_path):

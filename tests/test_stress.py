@@ -169,6 +169,18 @@ def test_command_line(tmp_path, capsys):
     assert all("=" not in line for line in lines if line.startswith(("worst", "switch worst")))
 
 
+def test_command_line_top_switch_beside_input_switch(tmp_path, capsys):
+    log, raw = bench_files(tmp_path, waveforms(3.5, 3.2, switch_gb=4.4, other_gb=4.0))
+    assert command_line(stress.main, [log, raw, "--gate-bulk", "xdut.xsw.xm3",
+                                      "--top-gate-bulk", "xdut.xsw.xm4"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[2].startswith("switch_vgb_v = ")
+    assert float(lines[2].split(" = ")[1]) == pytest.approx(4.4)
+    assert lines[4].startswith("top_switch_vgb_v = ")
+    assert float(lines[4].split(" = ")[1]) == pytest.approx(4.0)
+    assert lines[5] == "top switch worst: xdut.xsw.xm4 gb"
+
+
 def test_command_line_failures_print_nothing(tmp_path, capsys):
     data = waveforms(3.5, 3.2)
     del data["xdut.xsw.gate"]
