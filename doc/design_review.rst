@@ -250,7 +250,9 @@ the fix and the test or run that covers it.
      - The array's levels are a condition of the load: within vocm +-0.5 V,
        in common mode and differentially. With these levels every row below
        is met with vcmi and the top-plate switches unchanged, so no level
-       that follows the input common mode was added. The lowest plate, on a
+       that follows the input common mode was added then. K6 later showed
+       that an array holding the previous sample breaks this, and the top
+       plates now sample against such a level (section 6). The lowest plate, on a
        single-ended top sample with both arrays at the low edge, stays above
        -0.35 V.
      - Rows array_low, array_high, array_split, single_array_low and
@@ -356,3 +358,93 @@ later work brings, and the parts stand in ``signoff/pending`` until then.
      - Not built yet for the further leaves: the drawn macro's
        configuration. The wall time of this step's CI run and its longest
        runs are in the README.
+
+6 Findings of the top-plate level step
+======================================
+
+Runs of the sfdr bench with an ADC array that holds the previous sample
+(2 pF cap_cmim a side, joining through 100 ohm 5 ns after every hold edge,
+extracted core) gave K6. The plan's section on the load and the top plates
+was then rewritten and read once against the built netlists, which gave K7
+to K11; nothing was simulated in that reading. The top plates now sample
+against lev, a level that follows the input common mode, set by a source
+follower from the midpoint of two 0.5 Mohm resistors on inp and inn, and
+vcmi is gone. Each finding is listed below with its failing case, the fix
+and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K6
+     - An array joining with the previous sample: with the plates sampled
+       against vcmi, the single-ended 2.8 Vpp record gave 52.2 dB at
+       fast_hot and the differential record at vdd/2 + 0.6 V 50.9 dB, with
+       tp down to -0.41 V. At the flip a top plate follows its bottom
+       plate's step from the input to the output at vocm.
+     - breaks single_sfdr and the stated load
+     - The top plates sample against lev, which follows the input common
+       mode with a slope of 0.7 to 0.83, near the 0.85 share of Cs in the
+       top-plate node, so only the differential half of the step and the
+       array's kick reach them. The stated load holds both kinds of array.
+     - Rows single_sfdr and sfdr_array (the record with the previous-sample
+       array, single-ended and differential, with their 80 dB stretch rows)
+       and the eight previous-sample staircase rows at every corner; the
+       planted fault level_fixed (lev following inn alone), which the row
+       previous_single_low catches.
+   * - K7
+     - A switch to a level that follows the input, with its gate at vddl,
+       changes its resistance and opening instant with the level.
+     - breaks single_sfdr
+     - The switches' gate is driven to sense, the follower's gate, and their
+       source sits on lev, so their overdrive is the follower's Vgs whatever
+       the level; the gate falls from p1eb, ahead of p1. Judged by the
+       sampling-delay fit of failure note 8.4 against the vcmi switch, and
+       the stress bench prints the top-plate switches' gate-to-bulk voltage
+       (top_switch_vgb_v) beside the input switches' (switch_vgb_v).
+     - ``make delay-fit`` (the single-ended record at slow_hot without the
+       array) and the stress row at every corner; the single-ended record
+       at slow_hot was run before the other rows.
+   * - K8
+     - At the flip a single-ended top sample starts its hold with tp near
+       -0.1 V at fast_hot, and the array's join lands inside that dip.
+     - breaks a row
+     - lev removes the common part of the step; the plates in hold are
+       printed.
+     - plate_hold_min_v of the sfdr and array benches, with the array
+       bench's previous-sample joins 1 ns before and 5 ns after the hold
+       edge and 20 ns into hold.
+   * - K9
+     - A differential input at vdd/2 + 0.6 V has the single-ended top level
+       on inp; under a level that follows the input, the pair's inputs in
+       track rise toward their upper limit at slow_hot.
+     - gives a false pass
+     - Staircase rows at the edges of the differential common-mode range,
+       and the plates in track printed: plate_track_max_v over the whole
+       track, with the step at its start, and plate_track_end_max_v over
+       its last 20 ns, the level the pair carries when the sample is taken.
+     - Rows previous_cm_up_low, previous_cm_up_high, previous_cm_down_low
+       and previous_cm_down_high at every corner.
+   * - K10
+     - With an array that keeps the previous sample, the staircase's
+       previous sample is the next level, so each join moves the output by
+       about 0.1 V where the record moves it by 0.6 to 0.7 V.
+     - gives a false pass
+     - The array bench's previous-sample kind plays each level after its
+       opposite (order=1) and joins the first two, the bottom and the top,
+       1 ns before and 5 ns after the hold edge.
+     - The previous-sample staircase rows at every corner.
+   * - K11
+     - An array on the ADC's own reference joins at its previous sample
+       plus a common offset.
+     - gives a false pass
+     - The datasheet states that for either kind of array the common level
+       at the join lies within vocm +- 0.5 V; the previous-sample rows add
+       the offset (arrayshift) at both edges.
+     - Rows previous_single_low and previous_single_high, previous_low and
+       previous_high, and the common-mode rows, each at -0.5 and +0.5 V.

@@ -399,3 +399,47 @@ run that made them.
    lowered the plate on the single-ended top sample with the array at its
    low edge, because vcmi no longer rises with the input: the
    single_array_low figure at fast_hot went from 2.74 to 3.55 mV (limit 5).
+
+8.5 Top-plate level: first cut at 65.1 dB at slow_hot
+   The first cut of the level that follows the input common mode ran its
+   source follower at 10 uA, with top-plate switches of w=16u. The
+   single-ended record with an array holding the previous sample gave
+   66.6 dB at tt and 65.1 dB at slow_hot (limit 66), and about 67 dB
+   without the array, with the second harmonic largest; a fit of the held
+   error against the input gave a square term of 0.54 mV/V2. These runs
+   were made while designing, with a copy of the sfdr deck that had the
+   array before the bench took it as an option (extracted core). With a
+   single-ended input the plates' track current has no twin on the other
+   side and flows through the follower, whose 1/gm at 10 uA moved lev, and
+   with it the switches' resistance and sampling instant, with the input.
+   The follower now sinks 40 uA, the switches are twice as wide, and their
+   gate is driven to sense, the follower's own gate, so that their
+   overdrive is the follower's Vgs whatever the level. A gate driven from a
+   replica diode in place of sense gave 79.1 dB at tt and 75.9 dB at
+   slow_hot in the same kind of run, short of the 80 dB aim.
+
+8.6 Level follower at 3.504 V at fast_hot
+   With the follower's drain on vdd, the stress bench gave 3.504 V across
+   it at fast_hot (own row, at most 3.5 V): at the start of track the
+   plates' step pulls lev toward vss, and the follower, which then carries
+   the plates' recharge current, saw nearly the whole supply from drain to
+   source. A 9 kohm rppd resistor in its drain (XRLF) takes part of the
+   supply while that current flows, and 300 fF on sense (XCLS) keeps sense
+   above about 0.7 V while the switches' gate line charges from it. The
+   stress bench at tt gave 3.172 V on the whole macro afterwards
+   (``signoff sim`` of the stress bench, extracted core); the figure at
+   every corner is the stress row's in the CI run.
+
+8.7 The single-ended record stopped at its common-mode check
+   With the plates on lev, the single-ended record at slow_hot gave no
+   figure: the bench found the output common mode within 1 mV of the mean
+   of its last eight samples only at sample 72, after the record's end
+   (``signoff sim`` of the sfdr bench, extracted core). The held common
+   mode now follows the input common mode by about 2 mV a volt, so it
+   carries +-1.5 mV at the signal frequency, and the check counted that as
+   an unsettled start. The start transient itself, read as the difference
+   of each run-in sample from its twin 64 samples later with the same
+   input, was 9.3 mV at the first sample and 1.0 mV at the eighth. The
+   bench now judges the run-in that way, against the same 1 mV, and runs in
+   twelve samples in place of eight. The record's figures were 80.7 dB
+   with the array and without it.

@@ -16,16 +16,17 @@ and the main curves.
 ## 1 Block diagram
 
 ```
-          clk --> clock_gen (on vddl) --> p1e  p1  p2 (and complements)
-                                          |    |   |
- inp --> bootstrap_switch(p1) --> Cs+ (2 pF) --+-------------+
-                                  top plate    +- p1e - vcmi | p2 flips Cs+ bottom plate to outp
- inn --> bootstrap_switch(p1) --> Cs- (2 pF) --+-------------+
-                                               v             v
+          clk --> clock_gen (on vddl) --> p1eb  p1  p2 (and complements)
+                                          |     |   |
+ inp --> bootstrap_switch(p1) --> Cs+ (2 pF) --+--------------+
+                                  top plate    +- gtop - lev  | p2 flips Cs+ bottom plate to outp
+ inn --> bootstrap_switch(p1) --> Cs- (2 pF) --+--------------+
+                                               v              v
                            ota_core (folded cascode + trim cells) --> outp, outn --> 2 pF each
                                   ^ sel/dump       ^ vcmfb     +-- p1 reset switch outp-outn
                     trim5..0 --> trim_decoder      cmfb (switched-capacitor, vocm)
-                    iref --> bias_gen --> vbp vbpc vbn vbnc vcmi vocm
+                    iref --> bias_gen --> vbp vbpc vbn vbnc vocm
+                    inp, inn --> 0.5 Mohm each --> source follower (sampler) --> lev, follows the input common mode
                     vdd --> switch_rail --> vddl (vdd - 0.27 V) for every switching circuit
                                  ^ sense, joined to vddl
 ```
