@@ -92,12 +92,20 @@ of section 4.
        vdd/2 + 0.7 V
    * - load, fixed
      - 2 pF per side
-   * - load, switched (the ADC's capacitor array)
-     - 2 pF per side joining through 100 ohm, reset while apart to any level
-       within vocm - 0.5 V to vocm + 0.5 V, the two sides independently;
-       it may join at any moment from the start of track (clock rising
-       edge) to 20 ns after the hold edge, and must leave before the next
-       start of track (the benches leave 450 ns after the hold edge)
+   * - load, switched (the ADC's capacitor array), either kind
+     - 2 pF per side joining through 100 ohm. It may join at any moment
+       from the start of track (clock rising edge) to 20 ns after the hold
+       edge, and must leave before the next start of track (the benches
+       leave 450 ns after the hold edge). Its common level at the join lies
+       within vocm - 0.5 V to vocm + 0.5 V.
+   * - kind 1: array reset while apart
+     - each side reset to any level within vocm - 0.5 V to vocm + 0.5 V,
+       the two sides independently
+   * - kind 2: array holding the previous sample
+     - each side joins holding the output that it left with at the
+       previous sample (the two sides opposite), plus a common offset of
+       the ADC's reference from vocm within -0.5 V to +0.5 V, as a SAR
+       array that samples on its bottom plates and is never reset does
    * - reference current
      - 10 uA
 
@@ -343,15 +351,14 @@ section 9 instead of a tester.
 -------------------------------------
 
 ``make trim-population`` trims 1,000 parts of the model at the tt
-parameters, with part offsets drawn (seed 1) from a normal distribution of
+parameters (model/params/tt.txt, from ``make model-params`` at commit
+5c82e36), with part offsets drawn (seed 1) from a normal distribution of
 the mean and standard deviation of the 20 transistor offsets of the trim
-bench in the sign-off run of commit f3e959b, on the circuits before the
-vcmi and bootstrapped-switch changes of the array and single-ended step.
-Those offsets (mean 1.02 mV, standard deviation 2.56 mV) differ from the
-present ones of section 5.1 (0.38 mV and 2.74 mV); the run was not
-repeated on them. Its results are below. The model's step is linear and exact, so
-these figures show the search and the step size, not the DAC's own
-nonlinearity, which the transistor samples of section 5.1 include.
+bench (``signoff sim`` of the trim bench at tt on the circuits of commit
+2e4fb47, extracted core; mean 0.33 mV, standard deviation 2.27 mV). Its
+results are below. The model's step is linear and exact, so these figures
+show the search and the step size, not the DAC's own nonlinearity, which
+the transistor samples of section 5.1 include.
 
 .. list-table::
    :header-rows: 1
@@ -361,27 +368,27 @@ nonlinearity, which the transistor samples of section 5.1 include.
    * - parts
      - 1,000
    * - offset before trim, mean and standard deviation drawn from
-     - 1.02 mV and 2.56 mV
+     - 0.33 mV and 2.27 mV
    * - offset before trim, range of the drawn parts
-     - -8.05 to +10.60 mV
+     - -7.72 to +8.84 mV
    * - offset after trim, largest magnitude
-     - 0.408 mV
+     - 0.410 mV
    * - offset after trim, 99th percentile of magnitude
-     - 0.404 mV
+     - 0.406 mV
    * - offset after trim, mean and standard deviation
-     - -0.005 mV and 0.232 mV
+     - 0.010 mV and 0.238 mV
    * - parts above the 0.6 mV limit
      - 0
    * - parts whose code reached 0 or 63
      - 0
    * - codes used
-     - 22
+     - 20
    * - most readings on one part
      - 6
 
 Every part took six readings. The seventh is needed only when the search
 ends at code 0, the one code of the final pair that no earlier reading
-covers, and no part came near it. The run took 54 s
+covers, and no part came near it. The run took 53 s
 on this machine and writes the count of parts at each code to
 build/trim_population/codes.csv.
 

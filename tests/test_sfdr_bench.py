@@ -281,22 +281,15 @@ def run_plates(folder, plus, minus, clock_high=VDD):
     return done.returncode, found, "error" in (done.stdout + done.stderr).lower()
 
 
-def test_array_bench_plates_known_answer(tmp_path):
-    code, found, error = run_plates(tmp_path, f"{DIP_IN_HOLD} {OUT_OF_REACH}",
-                                    f"{RISE_IN_TRACK} {RISE_AT_TRACK_END}")
+@pytest.mark.parametrize("dip_on_plus", [True, False])
+def test_array_bench_plates_known_answer_in_either_order(tmp_path, dip_on_plus):
+    dipping, rising = f"{DIP_IN_HOLD} {OUT_OF_REACH}", f"{RISE_IN_TRACK} {RISE_AT_TRACK_END}"
+    plus, minus = (dipping, rising) if dip_on_plus else (rising, dipping)
+    code, found, error = run_plates(tmp_path, plus, minus)
     assert code == 0 and not error
     assert found["plate_hold_min_v"] == pytest.approx(LOW_IN_HOLD, abs=1e-6)
     assert found["plate_track_max_v"] == pytest.approx(HIGH_IN_TRACK, abs=1e-6)
-    assert found["plate_track_end_max_v"] == pytest.approx(1.7, abs=1e-6)
-
-
-def test_array_bench_plates_in_either_order(tmp_path):
-    code, found, error = run_plates(tmp_path, f"{RISE_IN_TRACK} {RISE_AT_TRACK_END}",
-                                    f"{DIP_IN_HOLD} {OUT_OF_REACH}")
-    assert code == 0 and not error
-    assert found["plate_hold_min_v"] == pytest.approx(LOW_IN_HOLD, abs=1e-6)
-    assert found["plate_track_max_v"] == pytest.approx(HIGH_IN_TRACK, abs=1e-6)
-    assert found["plate_track_end_max_v"] == pytest.approx(1.7, abs=1e-6)
+    assert found["plate_track_end_max_v"] == pytest.approx(HIGH_AT_TRACK_END, abs=1e-6)
 
 
 def test_array_bench_plates_missing_plate_fails(tmp_path):

@@ -44,9 +44,9 @@ def linear_population(offsets):
 def test_transistor_offsets_file():
     offsets = trim_population.read_offsets(CASES / "trim_transistor_offsets.txt")
     assert offsets.size == 20
-    assert offsets[0] == pytest.approx(1.581142) and offsets[-1] == pytest.approx(2.32705)
-    assert offsets.mean() == pytest.approx(1.0184, abs=1e-4)
-    assert offsets.std(ddof=1) == pytest.approx(2.5550, abs=1e-4)
+    assert offsets[0] == pytest.approx(-0.4729478) and offsets[-1] == pytest.approx(5.652628)
+    assert offsets.mean() == pytest.approx(0.3297, abs=1e-4)
+    assert offsets.std(ddof=1) == pytest.approx(2.2685, abs=1e-4)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -220,7 +220,7 @@ def test_offsets_file_sets_the_distribution(tmp_path, capsys):
                  "--out", str(tmp_path / "out")]
     assert command_line(trim_population.main, arguments) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["mean_before_mv"]) == pytest.approx(1.0184, abs=1e-4)
-    assert float(lines["sigma_before_mv"]) == pytest.approx(2.5550, abs=1e-4)
+    assert float(lines["mean_before_mv"]) == pytest.approx(0.3297, abs=1e-4)
+    assert float(lines["sigma_before_mv"]) == pytest.approx(2.2685, abs=1e-4)
     summary = (tmp_path / "out" / "summary.csv").read_text().splitlines()
     assert len(summary) == 1 + len(lines)
