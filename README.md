@@ -187,53 +187,90 @@ limits were device stress, 3.454 V with ss and fast passives at 3.6 V and
 -40 C against the own 3.5 V row (3.576 V before the changes of failure
 note 4.8), and the rail's drop, 0.333 V with ff at 3.6 V and -40 C.
 
-## 5 The ADC's array and single-ended input
+## 5 The ADC's array, the top plates and single-ended input
 
 The ADC's capacitor array is a 2 pF load per side that joins the outputs
-through 100 ohm when the ADC samples them and holds whatever its last
-conversion left. The array bench (benches/array.sp) runs the function
-bench's 8-level staircase with that array on each output, reset while apart
-to its own level and joined once a period at a moment that steps through the
-window from the start of track to 20 ns into hold (500, 250, 100, 20 and
-1 ns before the hold edge, at it, and 5 and 20 ns after it). It prints the
-held error, the settling error of the last level 400 ns after its hold edge
-with the array still joined, and the lowest and highest voltage of each top
-plate after the first join. The stated load (datasheet, section 3) is an
-array within vocm +-0.5 V, common or differential, joining anywhere in that
-window. The own rows array_low, array_high, array_split and array_settling
-hold it at those edges at every corner; array_vss is a stretch row that
-prints the single-ended staircase with both arrays at vss, outside the
-stated load.
+through 100 ohm when the ADC samples them. Two kinds are the stated load
+(datasheet, section 3): an array reset while apart to its own level, and an
+array that holds the previous sample, as a SAR array that samples on its
+bottom plates and is never reset does: each side joins with the output it
+left with one sample earlier, the two sides opposite. For either kind the
+common level at the join lies within vocm +-0.5 V, and the array may join
+at any moment from the start of track to 20 ns into hold.
+
+The top plates are sampled against lev, a level that follows the input
+common mode (spice/sampler.spice). Two 0.5 Mohm resistors from inp and inn
+meet at sense, a 2.5 uA source lifts sense above their midpoint, and a
+source follower with a 40 uA sink puts lev one Vgs below sense. lev follows
+the input common mode with a slope of 0.7 to 0.83, near the 0.85 share of
+Cs in the top-plate node, so at the flip most of the common part of the
+bottom plates' step cancels, and the plates stay above vss when an array
+joins with the previous sample. The top-plate switches have their source on
+lev and their gate driven to sense, so their overdrive is the follower's
+Vgs and their resistance and opening instant do not move with the level;
+the gate falls from p1eb, ahead of p1. The fixed level vcmi and its 0.1 mA
+diode are gone. The two resistors load the inputs with 1 Mohm between inp
+and inn, which takes 0.16 mV from each input through 100 ohm at full scale.
+
+The sampling-delay fit of failure note 8.4 (`make delay-fit`: the
+single-ended 2.8 Vpp record at slow_hot) compares the two switches. On the
+vcmi switch (the circuits of commit 8e949bb) the record gave 72.76 dB, a
+delay of 1.639 ns that moved by 0.0594 ns per volt of input, and 0.195 mV
+of residual; on the lev switch (commit 5c82e36) 80.69 dB, 0.570 ns,
+-0.0134 ns per volt and 0.088 mV, and with the previous-sample array
+joined 80.69 dB and the same fit to the third digit (`signoff sim` of the
+sfdr bench, extracted core). The lowest top plate over that record was
++0.167 V without the array and -0.082 V with it, and the highest at the
+end of track 1.47 V.
+
+The array bench (benches/array.sp) runs the function bench's 8-level
+staircase with an array on each output. The reset kind joins once a period
+at a moment that steps through the window (500, 250, 100, 20 and 1 ns
+before the hold edge, at it, and 5 and 20 ns after it). The previous-sample
+kind (previous=1) plays each level after its opposite (order=1), so every
+join moves the output by close to the full scale, adds the common offset
+arrayshift, and joins its bottom and top levels 1 ns before and 5 ns after
+the hold edge and the others 20 ns into hold. The bench prints the held
+error, the settling error of the last level 400 ns after its hold edge
+with the array still joined, the lowest top plate in hold
+(plate_hold_min_v), the highest in track (plate_track_max_v, with the step
+at the start of track) and the highest over the last 20 ns of track
+(plate_track_end_max_v, the level the pair's inputs carry when the sample
+is taken). The sfdr bench takes the previous-sample array as an option
+(array=1, joining 5 ns into every hold) and prints the same plate figures
+over its record.
+
+The own rows at every corner are, for the reset kind, array_low,
+array_high, array_split and array_settling (differential) and
+single_array_low and single_array_high; for the previous-sample kind,
+previous_single_low and previous_single_high (single-ended),
+previous_low and previous_high (differential at vdd/2) and
+previous_cm_up_low, previous_cm_up_high, previous_cm_down_low and
+previous_cm_down_high (differential at vdd/2 +-0.6 V), each with the
+common offset at -0.5 and +0.5 V, all at most 5 mV; and the records
+single_sfdr (single-ended) and sfdr_array (differential) with the
+previous-sample array, at least 66 dB, with 80 dB stretch rows. array_vss
+prints the single-ended staircase with both arrays reset to vss, outside
+the stated load.
 
 Single-ended use drives inp with 2.8 Vpp around vdd/2 and holds inn at
 vdd/2, which stays inside the supply at 3.0 V and at 3.6 V. The own rows
-single_function (the staircase), single_sfdr (the 64-sample record at
-29/64 MHz, 2.8 Vpp on inp) and single_array_low and single_array_high (the
-staircase with both arrays at one edge) run at every corner, and each bench
-prints the input common mode that it covered. In track the P top plate's
-current then has no N-side twin to cancel it at vcmi, so vcmi's diode runs
-at 100 uA (failure log, note 8.4). The tightest of these rows is
-single_array_low at fast_hot: the lowest top plate on a single-ended top
-sample with both arrays at the low edge.
-
-Outside CI, the single-ended array bench ran with one array at each edge
-in both orders, and with every join 20 ns into hold, at the four corners
-(`signoff sim` of the array bench at commit 277615c, 32 runs with both
-arrays alike or split). The largest held error of a split case was
-0.410 mV (fast_hot, stepped joins) and 0.675 mV with every join at 20 ns;
-with both arrays at the low edge and every join at 20 ns it was 0.778 mV,
-against 3.549 mV with the stepped joins of the row, whose join 1 ns before
-the hold edge puts the top plate lowest (-0.324 V).
+single_function (the staircase) and the single-ended array and record rows
+run at every corner, and each bench prints the input common mode that it
+covered.
 
 `make cm-table` runs the function bench with the input common mode moved
 from vdd/2 by -0.6 to +0.6 V at the four corners, differential and
 single-ended, and writes the document Held error against the input common
-mode, which the datasheet cites. In its run at commit 277615c
-the differential staircase held within 0.33 to 0.61 mV at every shift and
-corner. The single-ended one, outside its stated use once the reference
-moves, passed at -0.3 V at every corner and missed at -0.6 V at slow_hot
-(9.7 mV), at +0.3 V at fast_hot (21.4 mV) and at +0.6 V at every corner,
-where inp runs beyond a rail or to within 0.1 V of vdd.
+mode, which the datasheet cites. In its run at commit 5c82e36 the
+differential staircase held within 0.52 to 1.02 mV at every shift and
+corner; the 1 Mohm between the inputs adds a gain error of about 2e-4
+(the model bench's gain at tt went from 0.99981 to 0.99963, `make
+model-params`), 0.3 mV at full scale, to the 0.33 to 0.61 mV of the vcmi circuits (run at
+commit 277615c). The single-ended one, outside its stated use once the
+reference moves, passed at -0.3 V and +0.3 V at every corner and missed at
+-0.6 V at slow_hot (9.9 mV) and at +0.6 V at every corner, where inp runs
+beyond a rail or to within 0.1 V of vdd.
 
 ## 6 Set-up and test
 
@@ -276,6 +313,7 @@ datasheet.
 | `make area` | the device area of each block, for the datasheet's estimate |
 | `make crossings` | the crossing corners of section 4 |
 | `make cm-table` | the held error against the input common mode of section 5 |
+| `make delay-fit` | the single-ended record at slow_hot and its sampling-delay fit, section 5 |
 
 `python3 -m fujeta.trim --tester` trims a part over a tester's line
 exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
