@@ -182,8 +182,8 @@ outside the specification's four: ff at 3.0 V and 125 C, ff at 3.6 V and
 -40 C, and ss with fast passives and ff with slow passives, each at 3.0 and
 3.6 V. It runs from crossings/crossings.toml, outside signoff/, so CI does
 not run it. The document Crossing corners holds every figure of its one
-run, at commit 9d4517c, and lists no miss. The closest figures to their
-limits were device stress, 3.454 V with ss and fast passives at 3.6 V and
+run, at commit 5c82e36, and lists no miss. The closest figures to their
+limits were device stress, 3.456 V with ss and fast passives at 3.6 V and
 -40 C against the own 3.5 V row (3.576 V before the changes of failure
 note 4.8), and the rail's drop, 0.333 V with ff at 3.6 V and -40 C.
 
