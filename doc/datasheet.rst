@@ -23,7 +23,10 @@ The clock's high phase tracks the input on the sampling capacitors'
 bottom plates while the OTA outputs are shorted at the common mode. The
 falling edge holds. The top-plate switch opens first and fixes the sampling
 instant, and after a non-overlap gap each bottom plate is flipped onto the
-OTA output of its own side. The outputs therefore start every hold phase
+OTA output of its own side. The top plates are sampled against a level that
+follows the input common mode, so that the flip leaves them near the same
+level whatever the input common mode, and an ADC array that joins the
+outputs holding its previous sample keeps them above vss. The outputs therefore start every hold phase
 from the common mode and settle to the held value well within the 400 ns
 that the ADC waits.
 
@@ -49,7 +52,9 @@ The pins and their levels are listed below.
    * - inp, inn
      - analog input
      - 3.2 Vpp differential full scale around a common mode of vdd/2, or
-       2.8 Vpp single-ended on inp with inn at vdd/2 (section 3)
+       2.8 Vpp single-ended on inp with inn at vdd/2 (section 3); each
+       input has 0.5 Mohm to the node that sets the top plates' level, so
+       1 Mohm lies between inp and inn
    * - outp, outn
      - analog output
      - held output around vocm (vdd/2), for 2 pF per side and the ADC's
@@ -131,8 +136,8 @@ bounds are the datasheet's and are marked so.
      - View
    * - held error on a full-scale staircase, 8 levels
      - at most 5 mV
-     - 0.345 mV
-     - 0.443 mV (fast_hot)
+     - 0.625 mV
+     - 0.911 mV (fast_hot)
      - extracted core
    * - settling error 400 ns after the hold edge, 3.2 Vpp step
      - at most 0.5 mV
@@ -141,133 +146,178 @@ bounds are the datasheet's and are marked so.
      - extracted core
    * - phase margin, differential hold loop
      - at least 60 deg
-     - 81.3 deg
+     - 81.4 deg
      - 80.7 deg (slow_cold)
      - extracted core
    * - phase margin, common-mode loop
      - at least 60 deg
-     - 88.3 deg
-     - 88.3 deg (slow_cold)
+     - 88.4 deg
+     - 88.4 deg (slow_cold)
      - extracted core
    * - held-output noise, track plus hold, at 125 C (estimate from .noise)
      - at most 200 uV rms
-     - 141.5 uV
-     - 147.5 uV (fast_hot)
+     - 141.7 uV
+     - 147.7 uV (fast_hot)
      - extracted core
    * - largest gate-source, gate-drain or drain-source voltage
      - at most 3.6 V, and at most 3.5 V (own row)
-     - 3.170 V
-     - 3.449 V (fast_hot)
+     - 3.172 V
+     - 3.451 V (fast_hot)
      - extracted core
    * - start-up, 90 % supply to the first sample that stays within 5 mV,
        zero when that sample comes before the 90 % point
      - at most 20 us
      - 0 us (ready 8.0005 us into the 10 us ramp, at 2.64 V)
-     - 0.0005 us (slow_cold and slow_hot, ready at 9.0005 us, 2.70 V)
+     - 0 us at every corner (ready at 8.0005 us)
      - extracted core
    * - SFDR, 64-sample record, 3.0 Vpp at 453.125 kHz
      - at least 66 dB (72 dB stretch)
-     - 107.8 dB
-     - 102.5 dB (fast_hot)
+     - 108.1 dB
+     - 102.4 dB (fast_hot)
      - extracted core
    * - supply current at 1 MS/s
      - at most 0.8 mA
-     - 0.433 mA
+     - 0.377 mA
      - tt only
      - extracted core
    * - offset after trim, 20 mismatch samples
      - at most 0.6 mV
-     - 0.005 to 0.400 mV
+     - 0.001 to 0.402 mV
      - tt only
      - extracted core
    * - offset with the 27 C code held, 3.0/3.6 V and -40/125 C
      - at most 4 mV
-     - 0.093 to 2.013 mV
+     - 0.151 to 1.757 mV
      - tt only
      - extracted core
    * - trim code distance from the nearer end of the range
      - at least 1 code
-     - 23 to 31 codes
+     - 25 to 31 codes
      - tt only
      - extracted core
    * - trim step, codes 16 and 48 (own row)
      - 0.7 to 0.9 mV
-     - 0.817 mV
+     - 0.820 mV
      - tt only
      - extracted core
    * - trim span, code 63 less code 0 (own row)
      - at least 45 mV
-     - 51.8 mV
+     - 52.0 mV
      - tt only
      - extracted core
    * - model against transistors, largest difference on the SFDR record
      - at most 1 mV
-     - 0.007 mV
+     - 0.011 mV
      - tt only
      - model and extracted core
-   * - held error with the ADC's array, both arrays at vocm - 0.5 V (own row)
+   * - held error, array reset to vocm - 0.5 V, both sides (own row)
      - at most 5 mV
-     - 0.346 mV
-     - 0.467 mV (fast_hot)
+     - 0.625 mV
+     - 0.938 mV (fast_hot)
      - extracted core
-   * - held error with the ADC's array, both at vocm + 0.5 V (own row)
+   * - held error, array reset to vocm + 0.5 V, both sides (own row)
      - at most 5 mV
-     - 0.348 mV
-     - 0.442 mV (fast_hot)
+     - 0.625 mV
+     - 0.912 mV (fast_hot)
      - extracted core
-   * - held error with the ADC's array, outp's at vocm - 0.5 V and outn's at
+   * - held error, outp's array reset to vocm - 0.5 V and outn's to
        vocm + 0.5 V (own row)
      - at most 5 mV
-     - 0.346 mV
-     - 0.442 mV (fast_hot)
+     - 0.623 mV
+     - 0.912 mV (fast_hot)
      - extracted core
    * - settling error 400 ns after the hold edge with the array joined, both
        arrays at vocm - 0.5 V (own row)
      - at most 0.5 mV
      - 0.010 mV
-     - 0.015 mV (fast_hot)
+     - 0.015 mV (slow_hot)
      - extracted core
    * - held error, single-ended 2.8 Vpp staircase (own row)
      - at most 5 mV
-     - 0.187 mV
-     - 0.289 mV (fast_hot)
+     - 0.428 mV
+     - 0.666 mV (fast_hot)
      - extracted core
-   * - held error, single-ended, both arrays at vocm - 0.5 V (own row)
+   * - held error, single-ended, both arrays reset to vocm - 0.5 V (own row)
      - at most 5 mV
-     - 0.197 mV
-     - 3.549 mV (fast_hot)
+     - 0.430 mV
+     - 0.677 mV (fast_hot)
      - extracted core
-   * - held error, single-ended, both arrays at vocm + 0.5 V (own row)
+   * - held error, single-ended, both arrays reset to vocm + 0.5 V (own row)
      - at most 5 mV
-     - 0.187 mV
-     - 0.257 mV (fast_hot)
+     - 0.429 mV
+     - 0.667 mV (fast_hot)
      - extracted core
-   * - SFDR, single-ended 2.8 Vpp record at 29/64 MHz (own row)
-     - at least 66 dB
-     - 86.0 dB
-     - 72.8 dB (slow_hot)
+   * - held error, single-ended, array holding the previous sample with a
+       common offset of -0.5 V / +0.5 V (own rows)
+     - at most 5 mV
+     - 0.423 / 0.459 mV
+     - 0.670 / 0.693 mV (fast_hot)
      - extracted core
-   * - held error, single-ended, both arrays at vss, outside the stated
-       load (stretch row, printed only)
+   * - held error, differential at vdd/2, previous-sample array, offset
+       -0.5 V / +0.5 V (own rows)
+     - at most 5 mV
+     - 0.616 / 0.652 mV
+     - 0.918 / 0.929 mV (fast_hot)
+     - extracted core
+   * - held error, differential at vdd/2 + 0.6 V, previous-sample array,
+       offset -0.5 V / +0.5 V (own rows)
+     - at most 5 mV
+     - 0.706 / 0.746 mV
+     - 1.014 / 1.033 mV (fast_hot)
+     - extracted core
+   * - held error, differential at vdd/2 - 0.6 V, previous-sample array,
+       offset -0.5 V / +0.5 V (own rows)
+     - at most 5 mV
+     - 0.710 / 0.706 mV
+     - 1.024 / 0.995 mV (fast_hot)
+     - extracted core
+   * - SFDR, single-ended 2.8 Vpp record at 29/64 MHz with the
+       previous-sample array (own row single_sfdr)
+     - at least 66 dB (80 dB stretch)
+     - 82.0 dB
+     - 78.8 dB (slow_cold)
+     - extracted core
+   * - SFDR, differential 3.0 Vpp record with the previous-sample array
+       (own row sfdr_array)
+     - at least 66 dB (80 dB stretch)
+     - 107.9 dB
+     - 102.3 dB (fast_hot)
+     - extracted core
+   * - held error, single-ended, both arrays reset to vss, outside the
+       stated load (stretch row, printed only)
      - none
-     - 93.0 mV
-     - 196.5 mV (fast_hot)
+     - 0.441 mV
+     - 0.864 mV (slow_hot)
      - extracted core
 
-The lowest top plate after a join of the stated array was -0.32 V, on the
-single-ended top sample with both arrays at the low edge (-0.316 V at tt,
--0.324 V at fast_hot), and the highest 2.42 V. Below about -0.3 V the
-top-plate switch and its drain junction begin to conduct at 125 C, which
-is why the single-ended low-edge row is the tightest. Section 3 states the
-load and input conditions that these rows cover, and the document Held
-error against the input common mode gives the held error with the input
-common mode moved from vdd/2 by up to 0.6 V either way at every corner.
+Over every row of the stated load, the lowest top plate in hold was
+-0.263 V, at slow_hot on the differential staircase at vdd/2 + 0.6 V with
+the previous-sample array at -0.5 V of offset (held error 0.865 mV there).
+At slow_hot it was -0.199 V on the differential staircase at vdd/2 and
+-0.168 V on the single-ended one, with the same array and offset; at the
+other corners it was -0.118 V (slow_cold), -0.079 V (fast_hot) and
+-0.069 V (tt). The plan aims at -0.2 V, which slow_hot misses at the
+common-mode edge; below about -0.3 V the top-plate switch and its drain
+junction begin to conduct at 125 C. Over
+the last 20 ns of track, where the sample is taken, the highest top plate
+was 1.72 V (tt, single-ended) and 1.50 V at slow_hot, under the input
+pair's upper limit of about 1.9 V there; the step at the start of track
+takes a plate to 2.76 V for a few nanoseconds while the top-plate switch
+is on. Both kinds of array and their common level and window are stated
+in section 3. The single-ended record with the previous-sample array
+stayed above 80 dB at tt, slow_hot (80.7 dB) and fast_hot (86.7 dB) but
+gave 78.8 dB at slow_cold, below the 80 dB aim. The document Held error
+against the input common mode gives the held error with the input common
+mode moved from vdd/2 by up to 0.6 V either way at every corner, without
+an array.
 
-The OTA gives 117.4 uV of the 121.1 uV hold noise at tt and 125 C
+The OTA gives 117.5 uV of the 121.2 uV hold noise at tt and 125 C
 (0.940 of its power), summed from ngspice's per-device output densities.
 The sampling switch's gate-to-bulk voltage, which reaches the input plus
-the supply while its channel shields the oxide, is 5.24 V at tt. The
-specification asks for it to be reported, not bound.
+the supply while its channel shields the oxide, is 5.24 V at tt and
+5.61 V at fast_hot; the top-plate switches' is 2.33 V at tt and at most
+2.45 V (slow_cold). The specification asks for the first to be reported,
+not bound.
 
 5 Offset and trim
 =================
@@ -276,9 +326,12 @@ specification asks for it to be reported, not bound.
 ----------
 
 The 20 mismatch samples of the trim bench at tt gave offsets before trim
-from -3.65 to +7.57 mV (mean 0.38 mV, standard deviation 2.74 mV) and
-after trim from 0.005 to 0.400 mV in magnitude. With the 27 C code held,
-the largest offset over 3.0 and 3.6 V and -40 and 125 C was 2.013 mV.
+from -3.65 to +5.65 mV (mean 0.33 mV, standard deviation 2.27 mV) and
+after trim from 0.001 to 0.402 mV in magnitude. With the 27 C code held,
+the largest offset over 3.0 and 3.6 V and -40 and 125 C was 1.757 mV.
+Each reading is taken 400 ns after the first hold edge of its run; a copy
+of the bench that also read the third hold edge found the two within
+5.3 uV over 60 readings of six samples (``signoff sim`` at tt).
 
 .. image:: plots/trim_offsets.png
 
@@ -287,8 +340,8 @@ the largest offset over 3.0 and 3.6 V and -40 and 125 C was 2.013 mV.
 
 The code is offset-binary on trim5 (most significant) to trim0. Code 32
 (100000) injects nothing, each code above it raises outp - outn by one step
-of 0.817 mV at tt, and each code below it lowers it by the same step. Code
-0 gives -26.3 mV and code 63 gives +25.5 mV at tt (trim_step bench). The
+of 0.820 mV at tt, and each code below it lowers it by the same step. Code
+0 gives -26.4 mV and code 63 gives +25.6 mV at tt (trim_step bench). The
 unit current is mirrored from the OTA tail, so the step does not depend on
 the bias current, but it grows with temperature as the input pair's
 transconductance over current falls (0.71 mV at slow_cold and 1.01 mV at
@@ -396,9 +449,10 @@ build/trim_population/codes.csv.
 ================
 
 The average supply current at 3.3 V, 27 C, typical process and 1 MS/s is
-0.433 mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
-Of it, 0.1 mA runs in the vcmi diode, which holds vcmi against the top
-plates' track current of a single-ended input.
+0.377 mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
+Of it, about 43 uA runs in the top plates' level: the follower's 40 uA sink
+and the 2.5 uA that lifts its gate. The fixed level vcmi that it replaced
+drew 0.1 mA (0.433 mA in all in the CI run of commit 9d4517c).
 The reference current comes on top of it, and a high trim pin draws up to
 5 uA more.
 
@@ -431,11 +485,11 @@ measurements. The device sums and areas of the blocks are listed below.
      - 0
      - 18,385
      - drawn layout
-   * - sampler (with both bootstrapped switches)
-     - 241
-     - 5,275
-     - 37
-     - 8,140
+   * - sampler (with both bootstrapped switches and the top-plate level)
+     - 587
+     - 5,471
+     - 231
+     - 10,510
      - estimate
    * - switch_rail
      - 108
@@ -444,10 +498,10 @@ measurements. The device sums and areas of the blocks are listed below.
      - 38,790
      - estimate
    * - bias_gen
-     - 931
-     - 3,832
+     - 405
+     - 1,332
      - 267
-     - 10,170
+     - 4,290
      - estimate
    * - trim_decoder
      - 30
@@ -456,10 +510,10 @@ measurements. The device sums and areas of the blocks are listed below.
      - 2,390
      - estimate
    * - clock_gen
-     - 126
+     - 118
      - 413
      - 0
-     - 1,160
+     - 1,130
      - estimate
    * - cmfb
      - 8
@@ -471,7 +525,7 @@ measurements. The device sums and areas of the blocks are listed below.
      -
      -
      -
-     - about 79,700 (0.080 mm2)
+     - about 76,100 (0.076 mm2)
      - drawn core plus estimates
 
 The switch rail's MOS reservoir (seven 400u/10u devices, 123 pF) takes half
@@ -536,9 +590,8 @@ measures gain, cubic term and offset from nine held levels over the full
 scale, the aperture delay from two 4 mV/ns ramps through zero at the hold
 edge, the settling time constant from the time at which a full-scale step
 stays within 1 % of its final value, and the trim step from codes 16 and
-48. The values are listed below, from ``make model-params`` run once on the
-circuits of commit 277615c (``signoff sim`` of the model bench at the four
-corners). The specification holds the agreement at tt only, where CI
+48. The values are listed below, from ``make model-params`` run once at
+commit 5c82e36 (``signoff sim`` of the model bench at the four corners). The specification holds the agreement at tt only, where CI
 measures it again. The other corners' agreement comes from that one run.
 
 .. list-table::
@@ -550,43 +603,43 @@ measures it again. The other corners' agreement comes from that one run.
      - slow_hot
      - fast_hot
    * - gain (V/V)
-     - 0.999809
-     - 0.999824
-     - 0.999819
-     - 0.999765
+     - 0.999634
+     - 0.999702
+     - 0.999622
+     - 0.999471
    * - cubic term (1/V2)
-     - -8.6e-6
-     - -10.5e-6
-     - -16.5e-6
-     - -14.4e-6
+     - -8.5e-6
+     - -9.8e-6
+     - -14.8e-6
+     - -14.2e-6
    * - offset (mV)
+     - 0.005
+     - 0.004
+     - 0.004
      - 0.006
-     - 0.004
-     - 0.004
-     - 0.007
    * - settling time constant (ns)
-     - 12.06
-     - 12.66
-     - 14.12
-     - 11.71
+     - 12.10
+     - 12.69
+     - 14.14
+     - 11.75
    * - trim step (mV)
-     - 0.817
-     - 0.712
-     - 1.006
-     - 1.003
+     - 0.820
+     - 0.715
+     - 1.010
+     - 1.007
    * - aperture delay (ns)
-     - -0.339
-     - -0.597
-     - -1.632
-     - -0.268
+     - -0.482
+     - -0.396
+     - -0.568
+     - -0.541
    * - largest difference from the transistors on the SFDR record (mV)
-     - 0.007
-     - 0.012
-     - 0.043
-     - 0.007
+     - 0.011
+     - 0.010
+     - 0.019
+     - 0.014
 
 The aperture delay is negative: the sample reflects the input about
-0.3 ns before the clock pin's 50 % point, because the bottom plate lags
+0.4 to 0.6 ns before the clock pin's 50 % point, because the bottom plate lags
 the input through the source and the bootstrapped switch by more than the
 top-plate switch opens late. The time constant is an equivalent one. The
 transistor output slews first and settles linearly later, and the model's
@@ -617,17 +670,17 @@ below.
      - SFDR, 1,024 samples at 463/1024 MHz
      - INL, 256 levels
    * - tt
-     - 106.3 dB
+     - 106.4 dB
      - 0.014 mV (0.018 LSB)
    * - slow_cold
-     - 104.6 dB
-     - 0.017 mV (0.022 LSB)
+     - 105.2 dB
+     - 0.016 mV (0.020 LSB)
    * - slow_hot
-     - 100.6 dB
-     - 0.027 mV (0.034 LSB)
+     - 101.6 dB
+     - 0.024 mV (0.031 LSB)
    * - fast_hot
-     - 101.9 dB
-     - 0.023 mV (0.030 LSB)
+     - 102.0 dB
+     - 0.023 mV (0.029 LSB)
 
 Every corner meets the specification's 66 dB and its 72 dB stretch, and
 the 0.5 LSB bound of INL that this datasheet sets for a 12-bit converter.
@@ -648,27 +701,33 @@ the other runs name the circuits that they ran on.
    * - Run
      - View
      - Sections
-   * - ``.ci/run`` on a fresh clone of commit 9d4517c, 2026-12-25, which
+   * - ``.ci/run`` on a fresh clone of commit 6950437, 2026-12-26, which
        calls ``signoff run`` on signoff/ota_core.toml and
-       signoff/fujeta.toml (23 minutes 41 seconds on 8 cores)
+       signoff/fujeta.toml (22 minutes 11 seconds on 8 cores)
      - extracted core, other blocks schematic, and the model in the model
        bench
      - 4, 5.1, 5.2, 6, 8.1 to 8.3, 9.3
-   * - ``make cm-table`` at commit 277615c, named in the document Held error
+   * - ``make cm-table`` at commit 5c82e36, named in the document Held error
        against the input common mode
      - extracted core, other blocks schematic
      - 3, 4
    * - ``make model-params``, ``signoff sim`` of the model bench at the four
-       corners on the circuits of commit 277615c
+       corners at commit 5c82e36
      - extracted core, other blocks schematic
      - 9.2
    * - ``make model-records`` on the parameter files of 9.2
      - model
      - 9.4
-   * - ``make trim-population`` at commit 966508c, on the offsets of the
-       sign-off run of commit f3e959b
+   * - ``make trim-population`` at commit 5c82e36, on the trim bench's
+       offsets from ``signoff sim`` at tt on the circuits of commit 2e4fb47,
+       which the CI run's trim row reproduced sample for sample
      - model
      - 5.4
+   * - ``signoff sim`` at tt of a copy of the trim bench that also read the
+       third hold edge, six mismatch samples, on the circuits of commit
+       5c82e36
+     - extracted core, other blocks schematic
+     - 5.1
    * - ``make area`` and ``make layout-plot``
      - schematic device sums and drawn layout
      - 7, 8.4

@@ -407,9 +407,12 @@ and the test or run that covers it.
        sampling-delay fit of failure note 8.4 against the vcmi switch, and
        the stress bench prints the top-plate switches' gate-to-bulk voltage
        (top_switch_vgb_v) beside the input switches' (switch_vgb_v).
-     - ``make delay-fit`` (the single-ended record at slow_hot without the
-       array) and the stress row at every corner; the single-ended record
-       at slow_hot was run before the other rows.
+     - ``make delay-fit`` (the single-ended record at slow_hot): the vcmi
+       switch's delay moved by 0.0594 ns per volt of input (72.76 dB), the
+       lev switch's by -0.0134 ns per volt (80.69 dB), README section 5;
+       and the stress row at every corner, whose bench prints both
+       gate-to-bulk figures. The single-ended record at slow_hot was run
+       before the other rows.
    * - K8
      - At the flip a single-ended top sample starts its hold with tp near
        -0.1 V at fast_hot, and the array's join lands inside that dip.
@@ -429,7 +432,9 @@ and the test or run that covers it.
        track, with the step at its start, and plate_track_end_max_v over
        its last 20 ns, the level the pair carries when the sample is taken.
      - Rows previous_cm_up_low, previous_cm_up_high, previous_cm_down_low
-       and previous_cm_down_high at every corner.
+       and previous_cm_down_high at every corner. In the CI run the
+       highest plate at the end of track was 1.50 V at slow_hot over every
+       array row.
    * - K10
      - With an array that keeps the previous sample, the staircase's
        previous sample is the next level, so each join moves the output by

@@ -399,6 +399,8 @@ run that made them.
    lowered the plate on the single-ended top sample with the array at its
    low edge, because vcmi no longer rises with the input: the
    single_array_low figure at fast_hot went from 2.74 to 3.55 mV (limit 5).
+   vcmi and its diode were later replaced by the level of notes 8.5 and
+   8.6, which follows the input common mode.
 
 8.5 Top-plate level: first cut at 65.1 dB at slow_hot
    The first cut of the level that follows the input common mode ran its
@@ -427,8 +429,9 @@ run that made them.
    supply while that current flows, and 300 fF on sense (XCLS) keeps sense
    above about 0.7 V while the switches' gate line charges from it. The
    stress bench at tt gave 3.172 V on the whole macro afterwards
-   (``signoff sim`` of the stress bench, extracted core); the figure at
-   every corner is the stress row's in the CI run.
+   (``signoff sim`` of the stress bench, extracted core), and in the CI run
+   of commit 6950437 the stress row's worst was 3.451 V at fast_hot, on the
+   input switch's clamp device, not on the follower.
 
 8.7 The single-ended record stopped at its common-mode check
    With the plates on lev, the single-ended record at slow_hot gave no

@@ -36,15 +36,16 @@ The pins are listed below.
 | Pin | Type | Function |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
-| inp, inn | analog in | 3.2 Vpp differential full scale, common mode vdd/2 +-0.6 V; or 2.8 Vpp single-ended on inp with inn at vdd/2 |
-| outp, outn | analog out | held output, common mode vdd/2, 2 pF load per side and the ADC's switched 2 pF array (section 5) |
+| inp, inn | analog in | 3.2 Vpp differential full scale, common mode vdd/2 +-0.6 V; or 2.8 Vpp single-ended on inp with inn at vdd/2; 0.5 Mohm from each to the top plates' level circuit |
+| outp, outn | analog out | held output, common mode vdd/2, 2 pF load per side and the ADC's switched 2 pF array, reset while apart or holding the previous sample (section 5) |
 | clk | digital in | 1 MHz, vdd levels, high tracks, the falling edge holds |
 | iref | analog in | 10 uA forced into the macro |
 | trim5..trim0 | digital in | static offset-binary trim code, vdd levels, 32 injects nothing; about 1.2 Mohm to vss on each pin, up to 5 uA when high |
 
 Each block is one hand-written subcircuit in `spice/`. The top level
 `spice/fujeta.spice` connects them, and `spice/sampler.spice` holds the
-sampling capacitors with their input, top-plate, flip and reset switches.
+sampling capacitors with their input, top-plate, flip and reset switches
+and the level that the top plates sample against.
 `spice/ota_core.spice` holds the OTA together with the trim DAC's unit
 current sources, cascodes and steering switches, so that the trim units are
 drawn among the tail units. `spice/trim_decoder.spice` holds the decoder and
@@ -122,58 +123,77 @@ The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
-called by `make test` in `.ci/run` on a fresh clone of commit 9d4517c,
-2026-12-25 (the circuits, layout, benches and model of this README's
+called by `make test` in `.ci/run` on a fresh clone of commit 6950437,
+2026-12-26 (the circuits, layout, benches and model of this README's
 commit are the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
 worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
 specification, where the row runs at all four.
 
 | Figure | Limit | View | tt | Worst (corner) |
 |---|---|---|---|---|
-| held error, full-scale staircase, 8 levels | at most 5 mV | extracted core | 0.345 mV | 0.443 mV (fast_hot) |
+| held error, full-scale staircase, 8 levels | at most 5 mV | extracted core | 0.625 mV | 0.911 mV (fast_hot) |
 | settling error 400 ns after the hold edge, 3.2 Vpp step | at most 0.5 mV | extracted core | 0.001 mV | 0.003 mV (slow_hot) |
 | settling error, signoff/ota_core.toml (settling_extracted) | at most 0.5 mV | extracted core | 0.001 mV | 0.003 mV (slow_hot) |
-| phase margin, differential hold loop | at least 60 deg | extracted core | 81.3 deg | 80.7 deg (slow_cold) |
-| phase margin, common-mode loop | at least 60 deg | extracted core | 88.3 deg | 88.3 deg (slow_cold) |
-| held-output noise, track plus hold, estimate from .noise at 125 C | at most 200 uV rms | extracted core | 141.5 uV (track 73.3, hold 121.1) | 147.5 uV (fast_hot) |
-| OTA's part of the hold noise at 125 C (own figure, no limit) | | extracted core | 117.4 uV, 0.940 of the hold noise power | |
-| device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V, and 3.5 V (own row device_stress_margin) | extracted core | 3.170 V (xswn.xmclmp, gate-drain) | 3.449 V (fast_hot, xclock.xmr2p, drain-source) |
-| sampling switch gate to bulk (own figure, no limit) | | extracted core | 5.24 V | |
-| start-up, 90 % supply to the first sample that stays within 5 mV, zero before the 90 % point | at most 20 us | extracted core | 0 us (ready 8.0005 us into the 10 us ramp, at 2.64 V) | 0.0005 us (slow_cold and slow_hot, ready at 9.0005 us) |
-| SFDR, 64-sample coherent record, 3.0 Vpp at 29/64 MHz | at least 66 dB (stretch 72) | extracted core | 107.8 dB | 102.5 dB (fast_hot) |
-| average supply current at 1 MS/s | at most 0.8 mA | extracted core | 0.433 mA | tt only |
-| offset after the trim search, 20 mismatch samples | at most 0.6 mV | extracted core | 0.005 to 0.400 mV | tt only |
-| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | extracted core | 0.093 to 2.013 mV | tt only |
-| trim code distance from the nearer end | at least 1 | extracted core | 23 to 31 codes | tt only |
-| offset before trim, 20 mismatch samples | | extracted core | -3.65 to +7.57 mV | |
-| trim step at the held output, from each search | | extracted core | 0.787 to 0.828 mV | |
-| trim step from codes 16 and 48, no mismatch (own row) | 0.7 to 0.9 mV | extracted core | 0.817 mV | tt only |
-| trim span, code 63 less code 0, no mismatch (own row) | at least 45 mV | extracted core | 51.8 mV | tt only |
-| vdd - vddl, clock stopped 3 us, then running (own rows) | 0.2 to 0.35 V | extracted core | 0.266 to 0.300 V | 0.236 V (slow_hot) to 0.321 V (fast_hot) |
+| phase margin, differential hold loop | at least 60 deg | extracted core | 81.4 deg | 80.7 deg (slow_cold) |
+| phase margin, common-mode loop | at least 60 deg | extracted core | 88.4 deg | 88.4 deg (slow_cold) |
+| held-output noise, track plus hold, estimate from .noise at 125 C | at most 200 uV rms | extracted core | 141.7 uV (track 73.3, hold 121.2) | 147.7 uV (fast_hot) |
+| OTA's part of the hold noise at 125 C (own figure, no limit) | | extracted core | 117.5 uV, 0.940 of the hold noise power | |
+| device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V, and 3.5 V (own row device_stress_margin) | extracted core | 3.172 V (xswp.xmclmp, gate-drain) | 3.451 V (fast_hot, xswp.xmclmp, gate-drain) |
+| sampling switch gate to bulk (own figure, no limit) | | extracted core | 5.24 V | 5.61 V (fast_hot) |
+| top-plate switch gate to bulk (own figure, no limit) | | extracted core | 2.33 V | 2.45 V (slow_cold) |
+| start-up, 90 % supply to the first sample that stays within 5 mV, zero before the 90 % point | at most 20 us | extracted core | 0 us (ready 8.0005 us into the 10 us ramp, at 2.64 V) | 0 us at every corner (ready at 8.0005 us) |
+| SFDR, 64-sample coherent record, 3.0 Vpp at 29/64 MHz | at least 66 dB (stretch 72) | extracted core | 108.1 dB | 102.4 dB (fast_hot) |
+| average supply current at 1 MS/s | at most 0.8 mA | extracted core | 0.377 mA | tt only |
+| offset after the trim search, 20 mismatch samples | at most 0.6 mV | extracted core | 0.001 to 0.402 mV | tt only |
+| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | extracted core | 0.151 to 1.757 mV | tt only |
+| trim code distance from the nearer end | at least 1 | extracted core | 25 to 31 codes | tt only |
+| offset before trim, 20 mismatch samples | | extracted core | -3.65 to +5.65 mV | |
+| trim step at the held output, from each search | | extracted core | 0.798 to 0.845 mV | |
+| trim step from codes 16 and 48, no mismatch (own row) | 0.7 to 0.9 mV | extracted core | 0.820 mV | tt only |
+| trim span, code 63 less code 0, no mismatch (own row) | at least 45 mV | extracted core | 52.0 mV | tt only |
+| vdd - vddl, clock stopped 3 us, then running (own rows) | 0.2 to 0.35 V | extracted core | 0.266 to 0.298 V | 0.236 V (slow_hot) to 0.320 V (fast_hot) |
 | switch_rail phase margin, clock stopped (own row) | at least 60 deg | extracted core | 81.2 deg | 77.3 deg (slow_cold) |
-| switch_rail phase margin, running clock's average load (own row) | at least 60 deg | extracted core | 77.9 deg | 71.7 deg (slow_cold) |
-| largest vddl dip after a clock edge (own figure, no limit) | | extracted core | 33.5 mV | 37.5 mV (fast_hot) |
-| model against transistors, largest difference on the 64 samples of the SFDR record | at most 1 mV | model and extracted core | 0.007 mV | tt only |
-| held error, ADC array both at vocm - 0.5 V (own row array_low) | at most 5 mV | extracted core | 0.346 mV | 0.467 mV (fast_hot) |
-| held error, ADC array both at vocm + 0.5 V (own row array_high) | at most 5 mV | extracted core | 0.348 mV | 0.442 mV (fast_hot) |
-| held error, outp's array at vocm - 0.5 V, outn's at vocm + 0.5 V (own row array_split) | at most 5 mV | extracted core | 0.346 mV | 0.442 mV (fast_hot) |
-| settling error 400 ns after the hold edge, array joined at vocm - 0.5 V (own row array_settling) | at most 0.5 mV | extracted core | 0.010 mV | 0.015 mV (fast_hot) |
-| held error, single-ended 2.8 Vpp staircase (own row single_function) | at most 5 mV | extracted core | 0.187 mV | 0.289 mV (fast_hot) |
-| held error, single-ended, both arrays at vocm - 0.5 V (own row single_array_low) | at most 5 mV | extracted core | 0.197 mV | 3.549 mV (fast_hot) |
-| held error, single-ended, both arrays at vocm + 0.5 V (own row single_array_high) | at most 5 mV | extracted core | 0.187 mV | 0.257 mV (fast_hot) |
-| SFDR, single-ended 2.8 Vpp record at 29/64 MHz (own row single_sfdr) | at least 66 dB | extracted core | 86.0 dB | 72.8 dB (slow_hot) |
-| held error, single-ended, both arrays at vss, joins 20 ns into hold (stretch row array_vss, outside the stated load) | printed only | extracted core | 93.0 mV | 196.5 mV (fast_hot) |
+| switch_rail phase margin, running clock's average load (own row) | at least 60 deg | extracted core | 77.9 deg | 71.8 deg (slow_cold) |
+| largest vddl dip after a clock edge (own figure, no limit) | | extracted core | 31.7 mV | 37.2 mV (fast_hot) |
+| model against transistors, largest difference on the 64 samples of the SFDR record | at most 1 mV | model and extracted core | 0.011 mV | tt only |
+| held error, array reset to vocm - 0.5 V, both sides (own row array_low) | at most 5 mV | extracted core | 0.625 mV | 0.938 mV (fast_hot) |
+| held error, array reset to vocm + 0.5 V, both sides (own row array_high) | at most 5 mV | extracted core | 0.625 mV | 0.912 mV (fast_hot) |
+| held error, outp's array at vocm - 0.5 V, outn's at vocm + 0.5 V (own row array_split) | at most 5 mV | extracted core | 0.623 mV | 0.912 mV (fast_hot) |
+| settling error 400 ns after the hold edge, array joined at vocm - 0.5 V (own row array_settling) | at most 0.5 mV | extracted core | 0.010 mV | 0.015 mV (slow_hot) |
+| held error, single-ended 2.8 Vpp staircase (own row single_function) | at most 5 mV | extracted core | 0.428 mV | 0.666 mV (fast_hot) |
+| held error, single-ended, both arrays reset to vocm - 0.5 V (own row single_array_low) | at most 5 mV | extracted core | 0.430 mV | 0.677 mV (fast_hot) |
+| held error, single-ended, both arrays reset to vocm + 0.5 V (own row single_array_high) | at most 5 mV | extracted core | 0.429 mV | 0.667 mV (fast_hot) |
+| held error, single-ended, previous-sample array, offset -0.5 V (own row previous_single_low) | at most 5 mV | extracted core | 0.423 mV | 0.670 mV (fast_hot) |
+| the same, offset +0.5 V (own row previous_single_high) | at most 5 mV | extracted core | 0.459 mV | 0.693 mV (fast_hot) |
+| held error, differential at vdd/2, previous-sample array, offset -0.5 V (own row previous_low) | at most 5 mV | extracted core | 0.616 mV | 0.918 mV (fast_hot) |
+| the same, offset +0.5 V (own row previous_high) | at most 5 mV | extracted core | 0.652 mV | 0.929 mV (fast_hot) |
+| held error, differential at vdd/2 + 0.6 V, previous-sample array, offset -0.5 V (own row previous_cm_up_low) | at most 5 mV | extracted core | 0.706 mV | 1.014 mV (fast_hot) |
+| the same, offset +0.5 V (own row previous_cm_up_high) | at most 5 mV | extracted core | 0.746 mV | 1.033 mV (fast_hot) |
+| held error, differential at vdd/2 - 0.6 V, previous-sample array, offset -0.5 V (own row previous_cm_down_low) | at most 5 mV | extracted core | 0.710 mV | 1.024 mV (fast_hot) |
+| the same, offset +0.5 V (own row previous_cm_down_high) | at most 5 mV | extracted core | 0.706 mV | 0.995 mV (fast_hot) |
+| SFDR, single-ended 2.8 Vpp record at 29/64 MHz, previous-sample array (own row single_sfdr) | at least 66 dB (stretch 80) | extracted core | 82.0 dB | 78.8 dB (slow_cold) |
+| SFDR, differential 3.0 Vpp record, previous-sample array (own row sfdr_array) | at least 66 dB (stretch 80) | extracted core | 107.9 dB | 102.3 dB (fast_hot) |
+| lowest top plate in hold over the stated-load rows (own figure, aim above -0.2 V) | | extracted core | -0.069 V | -0.263 V (slow_hot, previous_cm_up_low) |
+| highest top plate over the last 20 ns of track over those rows (own figure, aim below about 1.9 V) | | extracted core | 1.72 V | 1.72 V (tt); 1.50 V at slow_hot |
+| held error, single-ended, both arrays at vss, joins 20 ns into hold (stretch row array_vss, outside the stated load) | printed only | extracted core | 0.441 mV | 0.864 mV (slow_hot) |
 
 The rail's loop bench connects the blocks itself, with the rail's sense
-port apart, and uses the same extracted core. Each trim sample took 10 readings
-of three clock periods (30 us of simulated time). The offsets before trim
-differ from those of the schematic core because the extracted core's
-devices draw their own mismatch. The model bench measured the model's
-parameters at tt from its own transistor runs, listed in the datasheet. The
-verdict of signoff/fujeta.toml was SIGNOFF PASS, and that of signoff/ota_core.toml
-SIGNOFF PASS. All planted faults were caught: the crossed flip switches by
-the function row, the extra trim unit by the trim-code test, the swapped
-trim select lines by the trim_step row, and the layout fault by LVS.
+port apart, and uses the same extracted core. Each trim sample took 10
+readings of one clock period (10.5 us of simulated time). The offsets
+before trim differ from those of the schematic core because the extracted
+core's devices draw their own mismatch. The model bench measured the
+model's parameters at tt from its own transistor runs, listed in the
+datasheet. The stretch rows met at every corner but single_sfdr_stretch,
+78.8 dB at slow_cold against its 80 dB; a stretch row gates nothing. The
+lowest top plate in hold missed the plan's -0.2 V aim at slow_hot only, on
+the common-mode edge with the previous-sample array (datasheet, section 4).
+Both misses stand in signoff/pending as aims not yet met.
+The verdict of signoff/fujeta.toml was SIGNOFF PASS, and that of
+signoff/ota_core.toml SIGNOFF PASS. All planted faults were caught: the
+crossed flip switches by the function row, the extra trim unit by the
+trim-code test, the swapped trim select lines by the trim_step row, the
+top-plate level tied to inn alone by the previous_single_low row, and the
+layout fault by LVS.
 
 ## 4 Crossing corners
 
@@ -323,27 +343,31 @@ exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
 the folder that holds the locked limits, an empty HOME, 8 cores, nothing
-else running) took 23 minutes 41 seconds from start to end, against a
-target of 30 minutes. Its test command, `make test`, took 1418 s. Of that,
-the Python tests took 26 s, `signoff run` on signoff/ota_core.toml 33 s on
-its rows and faults after drawing and extracting the core, and on
-signoff/fujeta.toml 1282 s on the rows and 62 s on the planted faults.
+else running) took 22 minutes 11 seconds from start to end, against a
+target of 24 minutes. Its test command, `make test`, took 1327 s. Of that,
+the Python tests took 23 s, `signoff run` on signoff/ota_core.toml 41 s on
+its checks and faults after drawing and extracting the core, and on
+signoff/fujeta.toml 1186 s on the rows and 74 s on the planted faults.
 
-The file times of its 91 run folders give 9,878 s of simulation in all,
-1,235 s when spread over 8 cores, so the rows ran close to fully packed.
-The longest runs were the eight SFDR records (80 us of simulated time at
-the four corners, differential and single-ended), 338 to 404 s each, the
-model bench at tt, 403 s, most of it its own 80 us record, and the 20 trim
-samples, 149 s each on average. The array rows took 24 runs and the
-single-ended staircase 4. The time was found by giving the transient decks
-a largest internal step of 5 ns (10 ns for the array bench) in place of
-their 1 ns print step, all but the stress and start-up benches (failure
-log, note 8.2). On the same circuits at tt, before the vcmi change, that
-moved the differential SFDR from 107.34 to 107.31 dB and the single-ended
-one from 72.135 to 72.141 dB (`signoff sim` runs of the sfdr bench). It
-also came from listing the single-ended record first among the own rows,
-so that it starts beside the locked rows' records rather than after them:
-the CI run of commit 2d988eb, with the record listed last, spent 1,358 s
-on the rows. No row, corner or sample was dropped. The previous step's CI
-run, with 1 ns steps and without the array and single-ended rows, took 30
-minutes 24 seconds.
+The file times of its 127 run folders give 9,405 s of simulation in all,
+1,176 s when spread over 8 cores, so the rows ran close to fully packed.
+The longest runs were the twelve SFDR records (76 us of simulated time at
+the four corners: differential, and single-ended and differential with
+the previous-sample array), 278 to 329 s each, and the model bench at tt,
+314 s, most of it its own 76 us record. The 56 array runs took 2,220 s in
+all (40 s each on average), and the 20 trim samples 1,132 s (57 s each).
+
+The previous step's CI run (commit 9d4517c, 91 run folders, 9,878 s)
+took 23 minutes 41 seconds. This step added 28 array runs, 4 SFDR records
+and a planted fault, and found the time in two places without dropping a
+row, a corner or a sample. Each trim reading now takes one clock period in
+place of three, 400 ns after the first hold edge: a copy of the bench that
+also read the third hold edge found the two readings within 5.3 uV over
+60 readings of six samples (`signoff sim` at tt), and a sample took 57 s
+against 149 s. The SFDR records run in twelve samples in place of sixteen,
+with vcmfb started 14 mV below vbn, near where it settles, and the record's
+start judged against each run-in sample's twin 64 samples later (failure
+log, note 8.7). Each transient deck keeps the largest internal step of
+5 ns (10 ns for the array bench) of failure note 8.2, and the single-ended
+record is listed first among the own rows, so that it starts beside the
+locked rows' records.
