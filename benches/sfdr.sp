@@ -25,42 +25,19 @@ Vhn  cm  sign SIN(0 {wn*amp} 453.125k)
 
 * ---- ADC arrays -------------------------------------------------------------
 * array=1 joins a 2 pF array to each output through 100 ohm from 5 ns to 450 ns
-* after every hold edge, and never resets it. While apart, an ideal sample and
-* hold drives each array to the voltage it left with plus arrayshift, the
-* offset of the ADC's reference from vocm, so every join brings the previous
-* sample. Both arrays start at vdd/2 plus arrayshift.
+* after every hold edge, and never resets it: every join brings the previous
+* sample plus arrayshift (previous_array.inc).
 .param array=0 arrayshift=0
 .if (array == 1)
 Vjoin     joinc     0         PULSE(0 {array} 605.5n 0.1n 0.1n 444.9n 1u)
-Vshift    shift     0         {arrayshift}
-Vfill     fillc     0         PWL(0 1 50n 1 60n 0)
-Vstart    start     0         {vdd/2}
 Rjoinp    outp      joinp     100
 Rjoinn    outn      joinn     100
 Sjoinp    joinp     arrp      joinc 0    swjoin
 Sjoinn    joinn     arrn      joinc 0    swjoin
 XCAP      arrp      0         cap_cmim w=36.44u l=36.44u
 XCAN      arrn      0         cap_cmim w=36.44u l=36.44u
-
-* sample while joined, restore while apart
-Efollowp  followp   0         arrp  0    1
-Efollown  follown   0         arrn  0    1
-Ssamplep  heldp     followp   joinc 0    swsample
-Ssamplen  heldn     follown   joinc 0    swsample
-Cheldp    heldp     0         1p
-Cheldn    heldn     0         1p
-Sfillp    heldp     start     fillc 0    swsample
-Sfilln    heldn     start     fillc 0    swsample
-Erestorep restorep  shift     heldp 0    1
-Erestoren restoren  shift     heldn 0    1
-Srestorep arrp      restorep  0 joinc    swrestore
-Srestoren arrn      restoren  0 joinc    swrestore
-
-* At each leave the sample opens first, the join next and the restore closes
-* last, so that the held value never sees the restore.
+.include previous_array.inc
 .model swjoin    sw vt=0.5  vh=0.1 ron=1  roff=1e12
-.model swsample  sw vt=0.8  vh=0.1 ron=1k roff=1e12
-.model swrestore sw vt=-0.2 vh=0.1 ron=1k roff=1e12
 .endif
 
 .control

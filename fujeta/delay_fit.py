@@ -6,14 +6,12 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from fujeta import MeasurementError, command_line, figure_line
-from fujeta import rawfile
-from fujeta.sfdr_bench import FIRST_READ, PERIOD, RECORD, SAMPLES, SIGNAL_BIN, settled_record
-from fujeta.spectrum import held_samples
+from fujeta import sfdr_bench
+from fujeta.sfdr_bench import PERIOD, RECORD, SIGNAL_BIN
 
 # Each read lies 400 ns after the falling edge of the bench's clock source at
 # its 50 % point, and that edge is the time origin of the fitted delay. A
@@ -151,14 +149,7 @@ def fit_delay(record, edges, amplitude=AMPLITUDE, frequency=FREQUENCY, iteration
 
 def held_record(folder):
     """Differential record of the sfdr bench's raw file and its hold edges."""
-    vectors = rawfile.read(Path(folder) / "sfdr.raw")
-    time = rawfile.require(vectors, "time", 2)
-    reads = FIRST_READ + PERIOD * np.arange(SAMPLES)
-    plus = held_samples(time, rawfile.require(vectors, "outp", time.size), reads)
-    minus = held_samples(time, rawfile.require(vectors, "outn", time.size), reads)
-
-    # settled common mode
-    first = settled_record(500.0 * (plus + minus))
+    _, reads, plus, minus, first = sfdr_bench.held_record(folder)
     return (plus - minus)[first:], reads[first:] - READ_AFTER_EDGE
 
 

@@ -95,9 +95,13 @@ def plate_extremes(time, clock, plates, first_read):
 
 # ---- record -----------------------------------------------------------------
 
-def main(argv=None):
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
-    vectors = rawfile.read(folder / "sfdr.raw")
+def held_record(folder):
+    """Held outp and outn of the sfdr bench's raw file, with the record's first sample.
+
+    Returns the raw vectors, the read times, both held outputs and the index
+    of the first record sample, once the run-in's common mode has settled.
+    """
+    vectors = rawfile.read(Path(folder) / "sfdr.raw")
     time = rawfile.require(vectors, "time", 2)
     times = FIRST_READ + PERIOD * np.arange(SAMPLES)
 
@@ -109,9 +113,14 @@ def main(argv=None):
             f"{SAMPLES} samples; the deck and SAMPLES disagree")
     plus = held_samples(time, rawfile.require(vectors, "outp", time.size), times)
     minus = held_samples(time, rawfile.require(vectors, "outn", time.size), times)
+    return vectors, times, plus, minus, settled_record(500.0 * (plus + minus))
 
+
+def main(argv=None):
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
+    vectors, times, plus, minus, first = held_record(folder)
+    time = rawfile.require(vectors, "time", 2)
     common_mode_mv = 500.0 * (plus + minus)
-    first = settled_record(common_mode_mv)
     record = (plus - minus)[first:]
     result = analyse(record, SIGNAL_BIN)
     spread = float(np.max(np.abs(common_mode_mv[first:] - np.mean(common_mode_mv[-8:]))))
