@@ -279,6 +279,17 @@ run that made them.
    model bench now lists error_max_mv in its as_printed, as the settle bench
    does for its microvolt errors.
 
+5.11 The model bench could not find the sfdr bench's include
+   When the previous-sample array moved into benches/previous_array.inc, so
+   that the sfdr and array benches share it, the CI run of commit c09fe8c
+   gave no model_agreement figure: the model bench writes the sfdr deck
+   into its own run folder, where ngspice could not find the relative
+   include. The model bench now names every include of a bench, other than
+   the harness that it inlines, by its full path, and a test checks that
+   each of its decks includes only files that exist. Its run at tt then
+   gave the same figure as before, 0.011 mV (``signoff sim`` of the model
+   bench, extracted core).
+
 6 Drawn core
 ============
 

@@ -60,6 +60,17 @@ def deck(header, netlist, bench):
     """A bench deck with the harness inlined and its blocks taken from the netlist."""
     source = (ROOT / bench).read_text()
     title, _, body = source.partition("\n")
+    # The deck runs in its own folder, so the bench's other includes, relative
+    # to the bench's folder, are named by their full paths.
+    folder = (ROOT / bench).parent
+
+    def located(match):
+        name = match.group(1)
+        if Path(name).is_absolute() or name.endswith("harness.inc"):
+            return match.group(0)
+        return f".include {(folder / name).resolve()}"
+
+    body = re.sub(r"(?im)^\.include\s+(\S+)\s*$", located, body)
     body, count = re.subn(r"(?im)^\.include\s+\S*harness\.inc\s*$", lambda _: harness(), body)
     if count != 1:
         raise MeasurementError(f"{bench} does not include harness.inc exactly once")

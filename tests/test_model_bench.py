@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -111,3 +112,26 @@ def test_printed_takes_the_last_value():
 def test_printed_missing_or_garbled_fails(text):
     with pytest.raises(MeasurementError):
         model_bench.printed(text, "step_mv", "run")
+
+
+# ---- decks --------------------------------------------------------------------
+
+def test_record_deck_names_the_benches_includes_by_full_path():
+    text = model_bench.deck("header.spice", "cells.spice", "benches/sfdr.sp")
+    includes = [line.split(None, 1)[1] for line in text.splitlines()
+                if line.lower().startswith(".include")]
+    assert includes[:2] == ["header.spice", "cells.spice"]
+    assert not any(name.endswith("harness.inc") for name in includes)
+    previous = [name for name in includes if name.endswith("previous_array.inc")]
+    assert len(previous) == 1
+    assert Path(previous[0]).is_absolute() and Path(previous[0]).is_file()
+
+
+def test_every_short_deck_includes_only_files_that_exist():
+    for _, bench, _ in model_bench.SHORT_DECKS:
+        text = model_bench.deck("header.spice", "cells.spice", bench)
+        for line in text.splitlines():
+            if line.lower().startswith(".include"):
+                name = line.split(None, 1)[1]
+                if name not in ("header.spice", "cells.spice", "top.spice"):
+                    assert Path(name).is_absolute() and Path(name).is_file(), line
