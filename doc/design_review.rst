@@ -389,8 +389,8 @@ and the test or run that covers it.
        plate's step from the input to the output at vocm.
      - breaks single_sfdr and the stated load
      - The top plates sample against lev, which follows the input common
-       mode with a slope of 0.7 to 0.83, near the 0.85 share of Cs in the
-       top-plate node, so only the differential half of the step and the
+       mode with a slope of 0.76 to 0.83 (README section 5), near the 0.85
+       share of Cs in the top-plate node, so only the differential half of the step and the
        array's kick reach them. The stated load holds both kinds of array.
      - Rows single_sfdr and sfdr_array (the record with the previous-sample
        array, single-ended and differential, with their 80 dB stretch rows)

@@ -19,7 +19,7 @@ XCSN    tn   bn   cap_cmim w=36.44u l=36.44u
 
 * ---- top-plate level ---------------------------------------------------------
 * The top plates are sampled against lev, which follows the input common mode
-* with a slope of 0.7 to 0.83, near 0.85, the share of Cs in the top-plate
+* with a slope of 0.76 to 0.83, near 0.85, the share of Cs in the top-plate
 * node. At the flip most of the common part of the bottom plates' step then
 * cancels, and the plates settle the hold within 0.7 to 1.45 V whatever the
 * input common mode, so an ADC array joining the outputs does not take them

@@ -222,9 +222,13 @@ The top plates are sampled against lev, a level that follows the input
 common mode (spice/sampler.spice). Two 0.5 Mohm resistors from inp and inn
 meet at sense, a 2.5 uA source lifts sense above their midpoint, and a
 source follower with a 40 uA sink puts lev one Vgs below sense. lev follows
-the input common mode with a slope of 0.7 to 0.83, near the 0.85 share of
-Cs in the top-plate node, so at the flip most of the common part of the
-bottom plates' step cancels, and the plates stay above vss when an array
+the input common mode with a slope of 0.76 (slow_cold) to 0.83 (fast_hot),
+near the 0.85 share of Cs in the top-plate node, and sits at 0.94 V
+(slow_hot) to 1.18 V (slow_cold) with the input at vdd/2 (`signoff sim` of a
+copy of the function bench that printed lev 10 ns before the first sampled
+level's hold edge, input common mode at vdd/2 - 0.6, vdd/2 and vdd/2 + 0.6 V,
+four corners, circuits of commit 3b20d4a, extracted core), so at the flip
+most of the common part of the bottom plates' step cancels, and the plates stay above vss when an array
 joins with the previous sample. The top-plate switches have their source on
 lev and their gate driven to sense, so their overdrive is the follower's
 Vgs and their resistance and opening instant do not move with the level;
