@@ -535,8 +535,8 @@ of the macro. Its size is set by the rail's ripple budget.
 ========
 
 Each plot below is drawn by ``make datasheet-plots`` (``fujeta.datasheet_plots``)
-from the output folders of the CI run named in section 10, and names that
-run in its footer.
+from the output folders of the CI run of commit 6950437 (section 10), and
+names that run in its footer.
 
 8.1 Held-output spectrum at tt
 ------------------------------
@@ -701,12 +701,17 @@ the other runs name the circuits that they ran on.
    * - Run
      - View
      - Sections
-   * - ``.ci/run`` on a fresh clone of commit 6950437, 2026-12-26, which
+   * - ``.ci/run`` on a fresh clone of commit e70dc4f, 2026-12-26, which
        calls ``signoff run`` on signoff/ota_core.toml and
-       signoff/fujeta.toml (22 minutes 11 seconds on 8 cores)
+       signoff/fujeta.toml (23 minutes 53 seconds on 8 cores)
      - extracted core, other blocks schematic, and the model in the model
        bench
-     - 4, 5.1, 5.2, 6, 8.1 to 8.3, 9.3
+     - 4, 5.1, 5.2, 6, 9.3
+   * - ``.ci/run`` on a fresh clone of commit 6950437, 2026-12-26, whose
+       rows gave the same figures as that of e70dc4f
+     - extracted core, other blocks schematic, and the model in the model
+       bench
+     - 8.1 to 8.3
    * - ``make cm-table`` at commit 5c82e36, named in the document Held error
        against the input common mode
      - extracted core, other blocks schematic

@@ -123,9 +123,11 @@ The noise figure is an estimate from `.noise`, because ngspice has no
 periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
-called by `make test` in `.ci/run` on a fresh clone of commit 6950437,
+called by `make test` in `.ci/run` on a fresh clone of commit e70dc4f,
 2026-12-26 (the circuits, layout, benches and model of this README's
-commit are the same). "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
+commit are the same). The earlier CI run of commit 6950437, before the
+previous-sample array was moved into one include file, gave every row the
+same figure. "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
 worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
 specification, where the row runs at all four.
 
@@ -347,19 +349,26 @@ exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
 the folder that holds the locked limits, an empty HOME, 8 cores, nothing
-else running) took 22 minutes 11 seconds from start to end, against a
-target of 24 minutes. Its test command, `make test`, took 1327 s. Of that,
-the Python tests took 23 s, `signoff run` on signoff/ota_core.toml 41 s on
+else running) took 23 minutes 53 seconds from start to end, against a
+target of 24 minutes. Its test command, `make test`, took 1428 s. Of that,
+the Python tests took 21 s, `signoff run` on signoff/ota_core.toml 45 s on
 its checks and faults after drawing and extracting the core, and on
-signoff/fujeta.toml 1186 s on the rows and 74 s on the planted faults.
+signoff/fujeta.toml 1271 s on the rows and 91 s on the planted faults.
 
-The file times of its 127 run folders give 9,405 s of simulation in all,
-1,176 s when spread over 8 cores, so the rows ran close to fully packed.
+The file times of its 127 run folders give 10,068 s of simulation in all,
+1,258 s when spread over 8 cores, so the rows ran close to fully packed.
 The longest runs were the twelve SFDR records (76 us of simulated time at
 the four corners: differential, and single-ended and differential with
-the previous-sample array), 278 to 329 s each, and the model bench at tt,
-314 s, most of it its own 76 us record. The 56 array runs took 2,220 s in
-all (40 s each on average), and the 20 trim samples 1,132 s (57 s each).
+the previous-sample array), 304 to 341 s each, and the model bench at tt,
+325 s, most of it its own 76 us record. The 56 array runs took 2,389 s in
+all (43 s each on average), and the 20 trim samples 1,311 s (66 s each).
+
+The same machine's time varies between runs. The CI run of commit 6950437,
+with the same rows and figures, took 22 minutes 11 seconds, and its runs
+took 9,405 s, 7 % less, run for run. A run of commit c09fe8c in between
+took 27 minutes 40 seconds, with each kind of run 1.2 to 1.4 times as long
+as in the run of 6950437, and failed the model_agreement row (failure log,
+note 5.11).
 
 The previous step's CI run (commit 9d4517c, 91 run folders, 9,878 s)
 took 23 minutes 41 seconds. This step added 28 array runs, 4 SFDR records
@@ -367,8 +376,8 @@ and a planted fault, and found the time in two places without dropping a
 row, a corner or a sample. Each trim reading now takes one clock period in
 place of three, 400 ns after the first hold edge: a copy of the bench that
 also read the third hold edge found the two readings within 5.3 uV over
-60 readings of six samples (`signoff sim` at tt), and a sample took 57 s
-against 149 s. The SFDR records run in twelve samples in place of sixteen,
+60 readings of six samples (`signoff sim` at tt), and a sample took 57 to
+66 s against 149 s. The SFDR records run in twelve samples in place of sixteen,
 with vcmfb started 14 mV below vbn, near where it settles, and the record's
 start judged against each run-in sample's twin 64 samples later (failure
 log, note 8.7). Each transient deck keeps the largest internal step of
