@@ -567,9 +567,9 @@ names that run in its footer.
 ``model/fujeta.sv`` is a real-number SystemVerilog model for Icarus Verilog
 (``iverilog -g2012``). Its ports are those of the macro without supply and
 reference: ``inp``, ``inn``, ``outp`` and ``outn`` are ``real``, ``clk``
-is ``logic`` and ``trim`` is ``logic [5:0]``. On the falling clock edge it
-samples x = inp - inn at the edge plus the aperture delay and computes the
-held value
+and ``pd`` are ``logic`` and ``trim`` is ``logic [5:0]``. On the falling
+clock edge it samples x = inp - inn at the edge plus the aperture delay and
+computes the held value
 
    v = gain x + cubic x^3 + offset + (code - 32) step
 
@@ -578,6 +578,15 @@ the settling time constant, and in track it returns to the common mode
 with the same constant. The outputs are vdd/2 plus and minus half the
 differential output. An unknown clock, trim bit or input makes the held
 value NaN until the next valid sample.
+
+While the power-down pin pd is high, both outputs are at 0 V whatever the
+clock, input and trim do, and no sample is taken. An unknown pd makes both
+outputs NaN with a warning. When pd falls, both outputs stay at the common
+mode for the wake-up time ``wakeup_us``, and hold edges whose sampling
+instant lies before its end are ignored. From the first hold edge whose
+sampling instant lies at or after its end, the model samples and settles as
+above. A fall from an unknown pd leaves the outputs NaN until that first
+sample.
 
 9.2 Parameters
 --------------
@@ -589,10 +598,13 @@ own transistor runs at each corner, on the extracted core. The model bench
 measures gain, cubic term and offset from nine held levels over the full
 scale, the aperture delay from two 4 mV/ns ramps through zero at the hold
 edge, the settling time constant from the time at which a full-scale step
-stays within 1 % of its final value, and the trim step from codes 16 and
-48. The values are listed below, from ``make model-params`` run once at
+stays within 1 % of its final value, the trim step from codes 16 and
+48, and the wake-up time from the wake_us that the wakeup bench prints.
+The values are listed below, from ``make model-params`` run once at
 commit 5c82e36 (``signoff sim`` of the model bench at the four corners). The specification holds the agreement at tt only, where CI
 measures it again. The other corners' agreement comes from that one run.
+The files listed hold no wake-up time yet, and the model refuses them
+until ``make model-params`` writes them again.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ BENCHES = ROOT / "model" / "tb"
 BUILD = ROOT / "build" / "model"
 
 KEYS = ("corner", "vdd_v", "gain", "cubic_per_v2", "offset_mv", "tau_ns", "trim_step_mv",
-        "aperture_ns")
+        "aperture_ns", "wakeup_us")
 CODES = 64
 APERTURE_NS = 100.0
 
@@ -42,6 +42,8 @@ def _checked(values, source):
     if not -APERTURE_NS <= values["aperture_ns"] <= APERTURE_NS:
         raise MeasurementError(
             f"{source}: aperture_ns {values['aperture_ns']} lies outside -{APERTURE_NS:g} to {APERTURE_NS:g}")
+    if not values["wakeup_us"] >= 0.0:
+        raise MeasurementError(f"{source}: wakeup_us {values['wakeup_us']} is negative")
     return {key: values[key] for key in KEYS}
 
 

@@ -44,7 +44,8 @@ RECORD_DECK = ("record", "benches/sfdr.sp", "sfdr.raw")
 SHORT_DECKS = (("staircase", "benches/model/staircase.sp", "staircase.raw"),
                ("step", "benches/model/step.sp", "step.raw"),
                ("aperture", "benches/model/aperture.sp", "aperture.raw"),
-               ("trim_step", "benches/trim_step.sp", None))
+               ("trim_step", "benches/trim_step.sp", None),
+               ("wakeup", "benches/wakeup.sp", None))
 
 
 def _environment(name):
@@ -58,7 +59,10 @@ def _environment(name):
 
 def deck(header, netlist, bench):
     """A bench deck with the harness inlined and its blocks taken from the netlist."""
-    source = (ROOT / bench).read_text()
+    try:
+        source = (ROOT / bench).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the bench {bench}: {error.strerror}") from None
     title, _, body = source.partition("\n")
     # The deck runs in its own folder, so the bench's other includes, relative
     # to the bench's folder, are named by their full paths.
@@ -114,6 +118,12 @@ def printed(text, name, source):
     if not math.isfinite(value):
         raise MeasurementError(f"{source} printed {name} = {found[-1]}")
     return value
+
+
+def printed_parameters(logs):
+    """Trim step in mV and wake-up time in us, as the trim_step and wakeup runs printed them."""
+    return (printed(logs["trim_step"], "step_mv", "trim_step run"),
+            printed(logs["wakeup"], "wake_us", "wakeup run"))
 
 
 def differential(path, times):
@@ -233,12 +243,12 @@ def main(argv=None):
     settle = [settling_time(time, value, edge, final) for edge, final in zip(STEP_EDGES, STEP_FINALS)]
     tau = float(np.mean([time_constant(each, max(aperture, 0.0)) for each in settle]))
 
-    # Trim step from codes 16 and 48
-    step = printed(logs["trim_step"], "step_mv", "trim_step run")
+    # Trim step from codes 16 and 48, wake-up time after pd falls
+    step, wake = printed_parameters(logs)
 
     values = {"corner": corner, "vdd_v": vdd, "gain": gain, "cubic_per_v2": cubic,
               "offset_mv": 1000.0 * offset, "tau_ns": 1e9 * tau, "trim_step_mv": step,
-              "aperture_ns": 1e9 * aperture}
+              "aperture_ns": 1e9 * aperture, "wakeup_us": wake}
     params = folder / "params.txt"
     model.write_params(params, values, [
         f"Fujeta model parameters at corner {corner}, written by fujeta.model_bench",
@@ -263,6 +273,7 @@ def main(argv=None):
         figure_line("tau_ns", 1e9 * tau),
         figure_line("trim_step_mv", step),
         figure_line("aperture_ns", 1e9 * aperture),
+        figure_line("wakeup_us", wake),
         figure_line("fit_residual_mv", 1000.0 * residual),
         figure_line("settle_1pct_ns", 1e9 * max(settle)),
     ]

@@ -13,27 +13,37 @@ module fujeta #(parameter string PARAMS = "") (
   input  real        inp,
   input  real        inn,
   input  logic       clk,
+  input  logic       pd,
   input  logic [5:0] trim,
   output real        outp,
   output real        outn
 );
 
-  localparam int  KEYS     = 8;
+  localparam int  KEYS     = 9;
   localparam real STEP     = 0.5;      // ns, output update grid
   localparam real LEAD     = 1e-6;     // ns, one precision step
   localparam real APERTURE = 100.0;    // ns, largest aperture either way
 
   string NAMES [KEYS] = '{"corner", "vdd_v", "gain", "cubic_per_v2", "offset_mv",
-                          "tau_ns", "trim_step_mv", "aperture_ns"};
+                          "tau_ns", "trim_step_mv", "aperture_ns", "wakeup_us"};
   real   values [KEYS];
   string corner;
-  real   vdd_v, gain, cubic_per_v2, offset_mv, tau_ns, trim_step_mv, aperture_ns;
+  real   vdd_v, gain, cubic_per_v2, offset_mv, tau_ns, trim_step_mv, aperture_ns, wakeup_us;
 
   // Differential output: start_v at start_ns, heading exponentially to target_v
   real  start_v  = 0.0;
   real  start_ns = 0.0;
   real  target_v = 0.0;
   logic clock_was;
+
+  // Power: pd high, pd unknown, or the wake-up after pd fell, which ends at
+  // the first sampling instant at or after wake_ns. Every change of pd counts
+  // in power_changes, so that a sample pending across one is dropped.
+  typedef enum {AWAKE, WAKING, POWERED_DOWN, PD_UNKNOWN} power_mode;
+  power_mode mode          = AWAKE;
+  real       wake_ns       = 0.0;
+  int        power_changes = 0;
+  bit        started       = 0;
 
   // The input reaches the sampler lag_ns late, so that a sampling instant
   // before the hold edge (aperture_ns below zero, where the track bandwidth
@@ -115,8 +125,10 @@ module fujeta #(parameter string PARAMS = "") (
     tau_ns       = values[5];
     trim_step_mv = values[6];
     aperture_ns  = values[7];
+    wakeup_us    = values[8];
     if (tau_ns <= 0.0)     $fatal(1, "fujeta: %s: tau_ns %g is not positive", file, tau_ns);
     if (gain <= 0.0)       $fatal(1, "fujeta: %s: gain %g is not positive", file, gain);
+    if (wakeup_us < 0.0)   $fatal(1, "fujeta: %s: wakeup_us %g is negative", file, wakeup_us);
     if (aperture_ns < -APERTURE || aperture_ns > APERTURE)
       $fatal(1, "fujeta: %s: aperture_ns %g lies outside -%g to %g", file, aperture_ns, APERTURE, APERTURE);
     lag_ns = aperture_ns < 0.0 ? -aperture_ns : 0.0;
@@ -152,24 +164,71 @@ module fujeta #(parameter string PARAMS = "") (
 
   always @(inp, inn) x_delayed <= #(lag_ns) inp - inn;
 
+  // ---- power-down -----------------------------------------------------------
+
+  always @(pd) if (started) power();
+
+  // pd low at time zero is no wake-up. A wake-up from an unknown pd keeps the
+  // outputs unknown until its first sample.
+  task automatic power();
+    power_changes++;
+    if ($isunknown(pd)) begin
+      $warning("fujeta: pd is %b, outputs unknown", pd);
+      mode = PD_UNKNOWN;
+      rest_at(unknown());
+    end
+    else if (pd === 1'b1)
+      mode = POWERED_DOWN;
+    else if ($realtime == 0.0) begin
+      if (mode == AWAKE) return;
+      rest_at(0.0);
+      mode = AWAKE;
+    end
+    else begin
+      rest_at(mode == PD_UNKNOWN ? unknown() : 0.0);
+      wake_ns = $realtime + 1000.0 * wakeup_us;
+      mode    = WAKING;
+    end
+    drive($realtime);
+  endtask
+
+  task automatic rest_at(real differential_v);
+    start_v  = differential_v;
+    start_ns = $realtime;
+    target_v = differential_v;
+  endtask
+
   // ---- clock ----------------------------------------------------------------
 
   // A clock leaving x or z changes nothing, so the outputs stay at the common
-  // mode through power-up and stay unknown after an unknown clock.
+  // mode through power-up and stay unknown after an unknown clock. While pd
+  // is high or unknown, and through the wake-up, the clock is only followed.
   always @(clk) begin
-    if ($isunknown(clk))
-      lose($sformatf("clock went to %b", clk));
-    else if (clock_was === 1'b1 && clk === 1'b0)
+    if (mode == AWAKE) begin
+      if ($isunknown(clk))
+        lose($sformatf("clock went to %b", clk));
+      else if (clock_was === 1'b1 && clk === 1'b0)
+        fork sample(); join_none
+      else if (clock_was === 1'b0 && clk === 1'b1)
+        head_for(0.0);
+    end
+    else if (mode == WAKING && clock_was === 1'b1 && clk === 1'b0)
       fork sample(); join_none
-    else if (clock_was === 1'b0 && clk === 1'b1)
-      head_for(0.0);
     clock_was = clk;
   end
 
+  // An instant within half a precision step of wake_ns counts as at it, since
+  // wake_ns need not lie on the 1 fs grid.
   task automatic sample();
     real x;
+    real instant = $realtime + aperture_ns;
+    int  changes = power_changes;
     #(aperture_ns + lag_ns);
     x = x_delayed;
+    if (power_changes != changes || mode == WAKING && instant < wake_ns - LEAD / 2.0)
+      return;
+    mode = AWAKE;
+
     if (clk !== 1'b0)
       lose($sformatf("clock is %b at the sampling instant", clk));
     else if ($isunknown(trim))
@@ -186,19 +245,31 @@ module fujeta #(parameter string PARAMS = "") (
 
   // ---- outputs --------------------------------------------------------------
 
-  // Every update is made one precision step early with the value at its grid
-  // instant, so a bench reading at a whole or half ns gets that instant's value
-  // without racing this process.
-  initial begin
-    real d;
-    read_params();
-    outp = vdd_v / 2.0;
-    outn = vdd_v / 2.0;
-    for (real at = STEP; ; at += STEP) begin
-      #(at - LEAD - $realtime);
-      d    = differential(at);
+  task automatic drive(real at_ns);
+    real d = differential(at_ns);
+    if (mode == POWERED_DOWN) begin
+      outp = 0.0;
+      outn = 0.0;
+    end
+    else begin
       outp = vdd_v / 2.0 + d / 2.0;
       outn = vdd_v / 2.0 - d / 2.0;
+    end
+  endtask
+
+  // Every update is made one precision step early with the value at its grid
+  // instant, so a bench reading at a whole or half ns gets that instant's value
+  // without racing this process. The level of pd at time zero is taken after
+  // #0, once the benches' own time-zero assignments have been made.
+  initial begin
+    read_params();
+    drive(0.0);
+    #0;
+    started = 1;
+    power();
+    for (real at = STEP; ; at += STEP) begin
+      #(at - LEAD - $realtime);
+      drive(at);
     end
   end
 

@@ -32,6 +32,7 @@ FAULTS = {
     "negative gain": ("gain          0.998", "gain -0.998", "gain"),
     "aperture too late": ("aperture_ns   2", "aperture_ns 150", "aperture_ns"),
     "aperture too early": ("aperture_ns   2", "aperture_ns -150", "aperture_ns"),
+    "negative wake-up": ("wakeup_us     2.3", "wakeup_us -2.3", "wakeup_us -2.3 is negative"),
     "corner not a word": ("corner        known", "corner tt-3v3", "not a word"),
     "no corner": ("corner        known", "", "corner"),
 }
@@ -115,6 +116,35 @@ def test_reset_bench_fails_on_an_unknown(folder, unknown, first_failure, failure
     assert "WARNING" in result.stdout
     assert f"FAIL at {first_failure} ns: output unknown" in result.stdout
     assert f"tb_reset: {failures} of 5000 checks failed" in result.stdout
+
+
+# pd high in hold and in track, x, z, and three wake-ups of 2.3 us
+def test_power_down_bench_passes(folder):
+    result = vvp(folder, "tb_power_down", f"+fujeta_params={KNOWN}")
+    assert result.returncode == 0, result.stdout
+    assert "PASS 16509 checks" in result.stdout
+    assert "FAIL" not in result.stdout
+    assert result.stdout.count("WARNING") == 2
+    assert "fujeta: pd is x, outputs unknown" in result.stdout
+    assert "fujeta: pd is z, outputs unknown" in result.stdout
+
+
+# A wake-up of whole periods, or one period off, takes another hold edge.
+@pytest.mark.parametrize("wakeup_us, first_failure", [
+    ("1.3", "FAIL at 4603.000 ns: outputs away from the common mode"),
+    ("2", "FAIL at 9603.000 ns: outputs away from the common mode"),
+    ("3", "FAIL at 6000.500 ns: held value after the wake-up in hold"),
+    ("3.3", "FAIL at 6000.500 ns: held value after the wake-up in hold"),
+])
+def test_power_down_bench_fails_on_another_wake_up(folder, tmp_path, wakeup_us, first_failure):
+    wrong = tmp_path / "wrong.txt"
+    text = KNOWN.read_text()
+    assert text.count("wakeup_us     2.3\n") == 1
+    wrong.write_text(text.replace("wakeup_us     2.3\n", f"wakeup_us     {wakeup_us}\n"))
+    result = vvp(folder, "tb_power_down", f"+fujeta_params={wrong}")
+    assert result.returncode != 0
+    failures = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+    assert failures and failures[0].startswith(first_failure), result.stdout
 
 
 # ---- records ----------------------------------------------------------------
@@ -297,12 +327,13 @@ def test_trim_reader_on_garbled_parameters_fails(folder):
 def test_known_file_reads_as_written():
     assert model.read_params(KNOWN) == {
         "corner": "known", "vdd_v": 3.3, "gain": 0.998, "cubic_per_v2": -0.004, "offset_mv": 1.5,
-        "tau_ns": 100.0, "trim_step_mv": 0.8, "aperture_ns": 2.0}
+        "tau_ns": 100.0, "trim_step_mv": 0.8, "aperture_ns": 2.0, "wakeup_us": 2.3}
 
 
 def test_write_read_round_trip(tmp_path):
     values = {"corner": "ss_bcs_3v0", "vdd_v": 3.0, "gain": 0.1 + 0.2,
-              "cubic_per_v2": -1.234567890123e-3, "offset_mv": -0.0, "tau_ns": 31.25, "trim_step_mv": 0.8127, "aperture_ns": 1e-5}
+              "cubic_per_v2": -1.234567890123e-3, "offset_mv": -0.0, "tau_ns": 31.25, "trim_step_mv": 0.8127, "aperture_ns": 1e-5,
+              "wakeup_us": 0.0}
     path = tmp_path / "ss.txt"
     shuffled = dict(reversed(list(values.items())))
     model.write_params(path, shuffled, ["from the function bench", "ss, 3.0 V"])
@@ -342,6 +373,7 @@ def test_bad_values_are_not_written(tmp_path):
               ({**values, "gain": "0.998"}, "not a number"),
               ({**values, "tau_ns": 0.0}, "tau_ns"),
               ({**values, "aperture_ns": -101.0}, "aperture_ns"),
+              ({**values, "wakeup_us": -0.5}, "wakeup_us"),
               ({**values, "corner": "tt 3v3"}, "not a word")]
     for bad, words in faults:
         with pytest.raises(MeasurementError, match=words):

@@ -114,6 +114,38 @@ def test_printed_missing_or_garbled_fails(text):
         model_bench.printed(text, "step_mv", "run")
 
 
+# Made-up logs of the trim_step and wakeup runs
+TRIM_STEP_LOG = """Note: No compatibility mode selected!
+Circuit: trim step of the macro
+step_mv = 8.198406e-01
+"""
+WAKEUP_LOG = """Note: No compatibility mode selected!
+Circuit: wake-up after pd falls
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+wake_us = 2.314000e+00
+"""
+
+
+def test_printed_parameters_from_the_trim_step_and_wakeup_logs():
+    step, wake = model_bench.printed_parameters({"trim_step": TRIM_STEP_LOG, "wakeup": WAKEUP_LOG})
+    assert step == pytest.approx(0.8198406, abs=1e-12)
+    assert wake == pytest.approx(2.314, abs=1e-12)
+
+
+@pytest.mark.parametrize("log, words", [
+    (WAKEUP_LOG.replace("wake_us", "wake_ns"), "wakeup run printed no wake_us"),
+    (WAKEUP_LOG.replace("2.314000e+00", "nan"), "wakeup run printed wake_us = nan"),
+    (WAKEUP_LOG.replace("2.314000e+00", "2.3us"), "wakeup run printed wake_us = '2.3us'"),
+])
+def test_missing_or_garbled_wake_up_fails(log, words):
+    with pytest.raises(MeasurementError, match=words):
+        model_bench.printed_parameters({"trim_step": TRIM_STEP_LOG, "wakeup": log})
+
+
+def test_wakeup_deck_is_a_short_deck_without_a_raw_file():
+    assert ("wakeup", "benches/wakeup.sp", None) in model_bench.SHORT_DECKS
+
+
 # ---- decks --------------------------------------------------------------------
 
 def test_record_deck_names_the_benches_includes_by_full_path():
@@ -135,3 +167,8 @@ def test_every_short_deck_includes_only_files_that_exist():
                 name = line.split(None, 1)[1]
                 if name not in ("header.spice", "cells.spice", "top.spice"):
                     assert Path(name).is_absolute() and Path(name).is_file(), line
+
+
+def test_missing_bench_fails():
+    with pytest.raises(MeasurementError, match="cannot read the bench benches/absent.sp"):
+        model_bench.deck("header.spice", "cells.spice", "benches/absent.sp")

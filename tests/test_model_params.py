@@ -8,7 +8,7 @@ from fujeta import MeasurementError
 from fujeta import model, model_params
 
 VALUES = {"corner": "tt", "vdd_v": 3.3, "gain": 0.9998, "cubic_per_v2": -8.6e-6, "offset_mv": 0.006,
-          "tau_ns": 12.1, "trim_step_mv": 0.817, "aperture_ns": -0.34}
+          "tau_ns": 12.1, "trim_step_mv": 0.817, "aperture_ns": -0.34, "wakeup_us": 2.6}
 
 
 def run_folder(tmp_path, corner="tt", values=VALUES):

@@ -29,8 +29,8 @@ module tb_check;
   logic clk;
   int   checks = 0, failures = 0;
 
-  fujeta above (.inp(inp), .inn(inn), .clk(clk), .trim(6'd40), .outp(outp_40), .outn(outn_40));
-  fujeta below (.inp(inp), .inn(inn), .clk(clk), .trim(6'd24), .outp(outp_24), .outn(outn_24));
+  fujeta above (.inp(inp), .inn(inn), .clk(clk), .pd(1'b0), .trim(6'd40), .outp(outp_40), .outn(outn_40));
+  fujeta below (.inp(inp), .inn(inn), .clk(clk), .pd(1'b0), .trim(6'd24), .outp(outp_24), .outn(outn_24));
 
   task automatic check(string name, real value, real expected);
     checks++;

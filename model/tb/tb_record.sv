@@ -25,7 +25,7 @@ module tb_record;
   int  code         = 32;
   bit  staircase;
 
-  fujeta dut (.inp(inp), .inn(inn), .clk(clk), .trim(trim), .outp(outp), .outn(outn));
+  fujeta dut (.inp(inp), .inn(inn), .clk(clk), .pd(1'b0), .trim(trim), .outp(outp), .outn(outn));
 
   function automatic real sine(real at_ns);
     return amplitude_v * $sin(2.0 * PI * frequency_hz * at_ns * 1e-9);

@@ -15,7 +15,7 @@ module tb_reset;
   logic [5:0] trim;
   int   failures = 0;
 
-  fujeta dut (.inp(inp), .inn(inn), .clk(clk), .trim(trim), .outp(outp), .outn(outn));
+  fujeta dut (.inp(inp), .inn(inn), .clk(clk), .pd(1'b0), .trim(trim), .outp(outp), .outn(outn));
 
   function automatic bit finite(real value);
     return value - value == 0.0;

@@ -15,7 +15,7 @@ module tb_trim;
   string line, word, value, extra;
   int   fields;
 
-  fujeta dut (.inp(inp), .inn(inn), .clk(clk), .trim(trim), .outp(outp), .outn(outn));
+  fujeta dut (.inp(inp), .inn(inn), .clk(clk), .pd(1'b0), .trim(trim), .outp(outp), .outn(outn));
 
   function automatic bit is_code(string text);
     for (int i = 0; i < text.len(); i++)

@@ -63,6 +63,14 @@ generated from the model bench's transistor runs. `python3 -m fujeta.trim`
 is the production trim procedure, which reads a tester over a line
 exchange or reads the model. The datasheet describes both.
 
+The model has the macro's power-down pin `pd`. While pd is high, both
+outputs are at 0 V and no sample is taken. An unknown pd makes both outputs
+unknown and the run prints a warning. When pd falls, both outputs stay at
+the common mode for the wake-up time `wakeup_us` of the parameter file, and
+the first hold edge whose sampling instant lies at or after its end takes
+the first sample. A fall from an unknown pd leaves the outputs unknown
+until that sample.
+
 ## 2 Drawn core
 
 The OTA core with its trim current cells and steering switches is drawn by
