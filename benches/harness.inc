@@ -6,10 +6,18 @@
 
 .include ../spice/fujeta.spice
 
+* ---- power-down, high from pdhigh to pdlow and from pdhigh2 to pdlow2 -------
+* The default times lie far beyond every run, so pd stays low. iref carries
+* irefpd while pd is first high, 10 uA as a system that leaves it on.
+.param pdhigh=1 pdlow=2 pdhigh2=3 pdlow2=4 irefpd=10u
+Vpd     pdsrc    0        PWL(0 0 {pdhigh} 0 {pdhigh+1n} {vdd} {pdlow} {vdd} {pdlow+1n} 0
++                             {pdhigh2} 0 {pdhigh2+1n} {vdd} {pdlow2} {vdd} {pdlow2+1n} 0)
+Rpd     pdsrc    pd       100
+
 * ---- supply and reference ---------------------------------------------------
 Vdd     vdd      0        {vdd}
 Vref    refsup   0        {vdd}
-Iref    refsup   iref     10u
+Iref    refsup   iref     PWL(0 10u {pdhigh} 10u {pdhigh+1n} {irefpd} {pdlow} {irefpd} {pdlow+1n} 10u)
 
 * ---- clock through 100 ohm, 1 ns edges --------------------------------------
 Rclk    clksrc   clk      100
@@ -35,7 +43,7 @@ Vt4     trim4    0        {bit4*vdd}
 Vt5     trim5    0        {bit5*vdd}
 
 * ---- macro and its 2 pF loads -----------------------------------------------
-Xdut    vdd 0 inp inn outp outn clk iref trim0 trim1 trim2 trim3 trim4 trim5  fujeta
+Xdut    vdd 0 inp inn outp outn clk iref pd trim0 trim1 trim2 trim3 trim4 trim5  fujeta
 XCLP    outp     0        cap_cmim w=36.44u l=36.44u
 XCLN    outn     0        cap_cmim w=36.44u l=36.44u
 
@@ -43,7 +51,8 @@ XCLN    outn     0        cap_cmim w=36.44u l=36.44u
 * The run starts in hold with the outputs at the common mode. The top plates
 * and vcmfb hold only charge, so bench switches tie them, and the outputs, to
 * the levels they settle at (the top-plate level, vbn where the CMFB
-* balances, and vdd/2) for the operating point, and open at 50 to 60 ns,
+* balances, and vdd/2) for the operating point, and the wake-up count's
+* latches to their state after the count, and open at 50 to 60 ns,
 * before the first clock edge. ngspice's DC homotopies have failed on this
 * macro at some corners and mismatch draws, and its fallback, a
 * pseudo-transient, ignores .ic, so a .ic start then left the outputs and
@@ -55,6 +64,9 @@ Sinitn  outn        initv      initc 0  swinit
 Sinittp xdut.tp     xdut.xsampler.lev  initc 0  swinit
 Sinittn xdut.tn     xdut.xsampler.lev  initc 0  swinit
 Binitfb xdut.vcmfb  0          I=v(initc)*(v(xdut.vcmfb) - v(xdut.vbn) - fbstart)/1k
+Sinitqa xdut.xpd.qa xdut.vddl  initc 0  swinit
+Sinitqb xdut.xpd.qb xdut.vddl  initc 0  swinit
+Sinitqc xdut.xpd.qc xdut.vddl  initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * vcmfb settles 12 to 17 mV below vbn over the corners. It starts 14 mV

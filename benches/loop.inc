@@ -26,16 +26,17 @@ Rinn    cm       inn      100
 Vt5     trim5    0        {vdd}
 
 * ---- macro opened at the OTA outputs ----------------------------------------
-XRAIL    vdd 0 vddl vddl                         switch_rail
-XCLOCK   vddl 0 clk p1eb p1 p1b p2 p2b       clock_gen
-XBIAS    vdd 0 iref vbp vbpc vbn vbnc vocm  bias_gen
+XPD      vdd 0 vddl 0 clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
+XRAIL    vdd 0 vddl vddl vmid vq3 pdd run hcut  switch_rail
+XCLOCK   vddl 0 clk vgin wakingb clkr clkinb p1eb p1 p1b p2 p2b  clock_gen
+XBIAS    vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vgin pdd hcut waking wakingb  bias_gen
 XOTA     vdd 0 tn tp ap an vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
-XTRIM    vddl 0 0 0 0 0 0 trim5
+XTRIM    vgin 0 0 0 0 0 0 trim5
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
-XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
+XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b pdd waking wakingb  cmfb
 XSAMPLER vddl vdd 0 inp inn outp outn tp tn vbp vbn p1eb p1 p1b p2 p2b  sampler
 XCLP     outp     0        cap_cmim w=36.44u l=36.44u
 XCLN     outn     0        cap_cmim w=36.44u l=36.44u
@@ -57,6 +58,9 @@ Sinitn   outn     initv    initc 0  swinit
 Sinittp  tp       xsampler.lev  initc 0  swinit
 Sinittn  tn       xsampler.lev  initc 0  swinit
 Sinitfb  vcmfb    vbn      initc 0  swinit
+Sinitqa  xpd.qa   vddl     initc 0  swinit
+Sinitqb  xpd.qb   vddl     initc 0  swinit
+Sinitqc  xpd.qc   vddl     initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * ---- starting guesses of the operating points -------------------------------

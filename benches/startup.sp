@@ -28,6 +28,9 @@ Vhn     cm       sign     0.75
 Rinp    sigp     inp      100
 Rinn    sign     inn      100
 
+* ---- power-down low ----------------------------------------------------------
+Vpd     pd       0        0
+
 * ---- trim code 32 -----------------------------------------------------------
 Vt0     trim0    0        0
 Vt1     trim1    0        0
@@ -37,7 +40,7 @@ Vt4     trim4    0        0
 Vt5     trim5    0        {vdd}
 
 * ---- macro and its 2 pF loads -----------------------------------------------
-Xdut    vdd 0 inp inn outp outn clk iref trim0 trim1 trim2 trim3 trim4 trim5  fujeta
+Xdut    vdd 0 inp inn outp outn clk iref pd trim0 trim1 trim2 trim3 trim4 trim5  fujeta
 XCLP    outp     0        cap_cmim w=36.44u l=36.44u
 XCLN    outn     0        cap_cmim w=36.44u l=36.44u
 

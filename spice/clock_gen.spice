@@ -2,16 +2,30 @@
 * clock_gen.spice                    clock buffer and non-overlap phases
 * ----------------------------------------------------------------------------
 
-.subckt clock_gen vddl vss clk p1eb p1 p1b p2 p2b
+.subckt clock_gen vddl vss clk vgin wakingb clkr clkinb p1eb p1 p1b p2 p2b
 
 * ---- input buffer ----------------------------------------------------------
-* clk swings to vdd, above vddl. It enters through an NMOS pass device with its
-* gate on vddl, because an inverter driven from clk directly sees vdd plus the
-* coupled undershoot of its output, over 3.6 V at 3.6 V supply.
-XMINPS  clk   vddl  clkin vss   sg13_hv_nmos w=2u   l=0.6u        ; passes up to vddl - Vt, input load about 10 fF
-XMINKP  clkin clkb  vddl  vddl  sg13_hv_pmos w=0.5u l=1u          ; weak keeper restores clkin to vddl
-XMIN1N  clkb  clkin vss   vss   sg13_hv_nmos w=2u   l=0.6u        ; threshold near vddl / 2
-XMIN1P  clkb  clkin vddl  vddl  sg13_hv_pmos w=4u   l=0.5u
+* clk swings to vdd, above vddl. It enters through NMOS pass devices, because
+* an inverter driven from clk directly sees vdd plus the coupled undershoot of
+* its output, over 3.6 V at 3.6 V supply. In power-down vddl is at vss and
+* vgin at vmid, so the first device keeps the pin's vdd off the second one.
+XMINPA  clk   vgin  cmid  vss   sg13_hv_nmos w=4u   l=0.6u        ; twice the width, two in series
+XMINPS  cmid  vddl  clkin vss   sg13_hv_nmos w=4u   l=0.6u        ; passes up to vddl - Vt, input load about 20 fF
+XMINKP  clkin clkinb vddl vddl  sg13_hv_pmos w=0.5u l=1u          ; weak keeper restores clkin to vddl
+XMIBN   clkinb clkin vss  vss   sg13_hv_nmos w=1u   l=0.6u        ; clock for the keeper and the wake-up count
+XMIBP   clkinb clkin vddl vddl  sg13_hv_pmos w=2u   l=0.5u
+XMIRN   clkr  clkinb vss  vss   sg13_hv_nmos w=2u   l=0.6u        ; drives the clock gate and the count
+XMIRP   clkr  clkinb vddl vddl  sg13_hv_pmos w=4u   l=0.5u
+
+* ---- clock gate ------------------------------------------------------------
+* While the macro wakes up, wakingb holds clkb high, so the phases stay in
+* hold whatever clk does.
+* It takes clk from clkr, because clkb switching against a static clkin would
+* kick that weakly held node above vddl.
+XMIN1N  clkb  clkr  gnand vss   sg13_hv_nmos w=4u   l=0.6u        ; two in series, twice the width
+XMIN1W  gnand wakingb vss vss   sg13_hv_nmos w=4u   l=0.6u
+XMIN1P  clkb  clkr  vddl  vddl  sg13_hv_pmos w=4u   l=0.5u
+XMIN1Q  clkb  wakingb vddl vddl sg13_hv_pmos w=2u   l=0.5u
 XMIN2N  clkd  clkb  vss   vss   sg13_hv_nmos w=2u   l=0.6u
 XMIN2P  clkd  clkb  vddl  vddl  sg13_hv_pmos w=5u   l=0.5u
 

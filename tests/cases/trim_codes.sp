@@ -9,6 +9,7 @@
 * level, so the folding nodes sit at their operating level and each steering
 * switch carries the current that it injects.
 
+.include ../../spice/power_down.spice
 .include ../../spice/bias_gen.spice
 .include ../../spice/switch_rail.spice
 .include ../../spice/ota_core.spice
@@ -26,8 +27,11 @@
 Vdd     vdd      0        {vdd}
 Vref    refsup   0        {vdd}
 Iref    refsup   iref     10u
-Xbias   vdd 0 iref vbp vbpc vbn vbnc vocm  bias_gen
-Xrail   vdd 0 vddl vddl  switch_rail
+Xpd     vdd 0 vddl 0 clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
+Xbias   vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vgin pdd hcut waking wakingb  bias_gen
+Xrail   vdd 0 vddl vddl vmid vq3 pdd run hcut  switch_rail
+Vclkr   clkr     0        0
+Vclkinb clkinb   0        0
 Btemp   temper   0        V=temper
 
 * ---- core at its operating point -------------------------------------------
