@@ -61,3 +61,20 @@ Binitfb xdut.vcmfb  0          I=v(initc)*(v(xdut.vcmfb) - v(xdut.vbn) - fbstart
 * below, through 1 kohm like the switches, which puts the first held common
 * mode within 9 mV of its settled value in place of 55 mV.
 .param fbstart=-14m
+
+* The trim decoder's inputs start through the same switches at the levels
+* that the code sets, vddl for a high bit and 0 for a low one. Without them
+* the operating point fell back to the pseudo-transient in the function and
+* trim_step benches at tt (failure note 4.9).
+Einitd0 initd0   0        xdut.vddl  0  {bit0}
+Einitd1 initd1   0        xdut.vddl  0  {bit1}
+Einitd2 initd2   0        xdut.vddl  0  {bit2}
+Einitd3 initd3   0        xdut.vddl  0  {bit3}
+Einitd4 initd4   0        xdut.vddl  0  {bit4}
+Einitd5 initd5   0        xdut.vddl  0  {bit5}
+Sinitd0 xdut.xtrim.in0  initd0  initc 0  swinit
+Sinitd1 xdut.xtrim.in1  initd1  initc 0  swinit
+Sinitd2 xdut.xtrim.in2  initd2  initc 0  swinit
+Sinitd3 xdut.xtrim.in3  initd3  initc 0  swinit
+Sinitd4 xdut.xtrim.in4  initd4  initc 0  swinit
+Sinitd5 xdut.xtrim.in5  initd5  initc 0  swinit

@@ -32,7 +32,7 @@ XBIAS    vdd 0 iref vbp vbpc vbn vbnc vocm  bias_gen
 XOTA     vdd 0 tn tp ap an vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
-XTRIM    vddl 0 0 0 0 0 0 trim5
+XTRIM    vddl vddl 0 0 0 0 0 0 trim5
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
 XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
@@ -58,6 +58,13 @@ Sinittp  tp       xsampler.lev  initc 0  swinit
 Sinittn  tn       xsampler.lev  initc 0  swinit
 Sinitfb  vcmfb    vbn      initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* The trim decoder's input in5, high at code 32, starts at vddl through a
+* switch of its own that initon leaves closed. Without it, or with it open
+* and a starting guess in its place, the hold operating point fell back to
+* the pseudo-transient and lay 0.7 to 1.3 V from the transient at tt.
+Vinitd   initd    0        PWL(0 1 50n 1 60n 0)
+Sinitd5  xtrim.in5 vddl    initd 0  swinit
 
 * ---- starting guesses of the operating points -------------------------------
 * ngspice's DC homotopies can fail on this macro (the noise bench's track

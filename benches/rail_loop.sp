@@ -40,7 +40,7 @@ XBIAS    vdd 0 iref vbp vbpc vbn vbnc vocm  bias_gen
 XOTA     vdd 0 tn tp outp outn vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
-XTRIM    vddl 0 0 0 0 0 0 trim5
+XTRIM    vddl vddl 0 0 0 0 0 0 trim5
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
 XCMFB    vdd 0 outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb
@@ -57,8 +57,9 @@ Vprobe   sense    rail     dc 0 ac {vinject}
 Iprobe   0        sense    dc 0 ac {iinject}
 
 * ---- settled start ----------------------------------------------------------
-* As in harness.inc, bench switches tie the outputs, top plates and vcmfb to
-* their settled levels for the operating point and open at 50 to 60 ns.
+* As in harness.inc, bench switches tie the outputs, top plates, vcmfb and
+* the trim decoder's high input in5 to their settled levels for the operating
+* point and open at 50 to 60 ns.
 Vinitc   initc    0        PWL(0 1 50n 1 60n 0)
 Vinitv   initv    0        {vdd/2}
 Sinitp   outp     initv    initc 0  swinit
@@ -66,6 +67,7 @@ Sinitn   outn     initv    initc 0  swinit
 Sinittp  tp       xsampler.lev  initc 0  swinit
 Sinittn  tn       xsampler.lev  initc 0  swinit
 Sinitfb  vcmfb    vbn      initc 0  swinit
+Sinitd5  xtrim.in5 vddl    initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control

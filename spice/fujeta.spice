@@ -21,7 +21,7 @@ XBIAS    vdd vss iref vbp vbpc vbn vbnc vocm  bias_gen
 XOTA     vdd vss tn tp outp outn vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
-XTRIM    vddl vss trim0 trim1 trim2 trim3 trim4 trim5
+XTRIM    vddl vddl vss trim0 trim1 trim2 trim3 trim4 trim5
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
 XCMFB    vdd vss outp outn vcmfb vocm vbn p1 p1b p2 p2b  cmfb

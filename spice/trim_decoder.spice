@@ -4,33 +4,66 @@
 * selp = trim_i and trim5, seln = trim_i nor trim5, dump = selp nor seln. The
 * extra unit goes to foldn while trim5 is low (selx) and is dumped otherwise.
 
-.subckt trim_decoder vddl vss trim0 trim1 trim2 trim3 trim4 trim5
+.subckt trim_decoder vddl vgin vss trim0 trim1 trim2 trim3 trim4 trim5
 + selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 + dump0 dump1 dump2 dump3 dump4 selx dumpx
 
-* ---- input level shift -----------------------------------------------------
-* The pins swing to vdd. Each enters through an rhigh divider to 0.85 of the
-* pin, 3.06 V at 3.6 V, so that no decoder gate holds the full supply, which
-* at 3.6 V sits exactly at the device limit. At 3.0 V a high pin gives
-* 2.55 V, within a threshold of vddl, so the decoder draws no static current.
-* A high pin feeds up to 5 uA (fast rhigh at 125 C). An NMOS pass device gated
-* by vddl with a keeper did the same without pin current, but with its gate on
-* the regulated rail the macro's operating point failed to converge at some
-* corners and mismatch draws.
-XRT0   trim0  in0    vss    rhigh w=0.5u  l=56u                 ; 176 kohm, top of the 0.85 divider
-XRB0   in0    vss    vss    rhigh w=0.5u  l=317u                ; 1 Mohm, same width so the ratio tracks
-XRT1   trim1  in1    vss    rhigh w=0.5u  l=56u
-XRB1   in1    vss    vss    rhigh w=0.5u  l=317u
-XRT2   trim2  in2    vss    rhigh w=0.5u  l=56u
-XRB2   in2    vss    vss    rhigh w=0.5u  l=317u
-XRT3   trim3  in3    vss    rhigh w=0.5u  l=56u
-XRB3   in3    vss    vss    rhigh w=0.5u  l=317u
-XRT4   trim4  in4    vss    rhigh w=0.5u  l=56u
-XRB4   in4    vss    vss    rhigh w=0.5u  l=317u
-XRT5   trim5  in5    vss    rhigh w=0.5u  l=56u
-XRB5   in5    vss    vss    rhigh w=0.5u  l=317u
-XIP5   selx   in5    vddl   vddl   sg13_hv_pmos  w=1u    l=0.5u  ng=1   ; static logic on vddl, minimum size
-XIN5   selx   in5    vss    vss    sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
+* ---- input stage -----------------------------------------------------------
+* The pins swing to vdd, above vddl, and no decoder gate may hold the full
+* supply, which at 3.6 V sits exactly at the device limit. Each pin enters
+* through two NMOS pass devices in series, XPP gated by vgin and XPD by vddl,
+* which bring the input up to vddl less a threshold. A weak keeper, driven by
+* the input's inverter as clk's is in clock_gen, then lifts the input to vddl.
+* Both pass devices are off there, so a high pin draws only leakage.
+* vgin equals vddl in operation and sits near vdd/2 in power-down, where vddl
+* is at 0 V. XPP then holds the middle node near vdd/2 less a threshold and
+* XPD, its gate at 0 V, blocks it, so no device holds the full pin voltage, as
+* a single pass device gated by vddl would from gate to drain.
+* Without a start level on each input, the macro's operating point with this
+* stage fell back to ngspice's pseudo-transient at tt, so harness.inc starts
+* each input at its level from the code (failure note 4.9).
+
+* pin 0
+XPP0   trim0    vgin     middle0  vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1   ; twice minimum width, so the pair overrides the keeper
+XPD0   middle0  vddl     in0      vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1   ; as XPP0
+XK0    in0      keep0    vddl     vddl     sg13_hv_pmos  w=0.5u  l=1u    ng=1   ; weak, as clk's keeper in clock_gen
+XIP0   keep0    in0      vddl     vddl     sg13_hv_pmos  w=1u    l=0.5u  ng=1   ; static logic on vddl, minimum size
+XIN0   keep0    in0      vss      vss      sg13_hv_nmos  w=0.5u  l=0.6u  ng=1   ; minimum size
+
+* pin 1, sized as pin 0
+XPP1   trim1    vgin     middle1  vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XPD1   middle1  vddl     in1      vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XK1    in1      keep1    vddl     vddl     sg13_hv_pmos  w=0.5u  l=1u    ng=1
+XIP1   keep1    in1      vddl     vddl     sg13_hv_pmos  w=1u    l=0.5u  ng=1
+XIN1   keep1    in1      vss      vss      sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
+
+* pin 2, sized as pin 0
+XPP2   trim2    vgin     middle2  vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XPD2   middle2  vddl     in2      vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XK2    in2      keep2    vddl     vddl     sg13_hv_pmos  w=0.5u  l=1u    ng=1
+XIP2   keep2    in2      vddl     vddl     sg13_hv_pmos  w=1u    l=0.5u  ng=1
+XIN2   keep2    in2      vss      vss      sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
+
+* pin 3, sized as pin 0
+XPP3   trim3    vgin     middle3  vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XPD3   middle3  vddl     in3      vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XK3    in3      keep3    vddl     vddl     sg13_hv_pmos  w=0.5u  l=1u    ng=1
+XIP3   keep3    in3      vddl     vddl     sg13_hv_pmos  w=1u    l=0.5u  ng=1
+XIN3   keep3    in3      vss      vss      sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
+
+* pin 4, sized as pin 0
+XPP4   trim4    vgin     middle4  vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XPD4   middle4  vddl     in4      vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XK4    in4      keep4    vddl     vddl     sg13_hv_pmos  w=0.5u  l=1u    ng=1
+XIP4   keep4    in4      vddl     vddl     sg13_hv_pmos  w=1u    l=0.5u  ng=1
+XIN4   keep4    in4      vss      vss      sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
+
+* pin 5, sized as pin 0
+XPP5   trim5    vgin     middle5  vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XPD5   middle5  vddl     in5      vss      sg13_hv_nmos  w=1u    l=0.6u  ng=1
+XK5    in5      selx     vddl     vddl     sg13_hv_pmos  w=0.5u  l=1u    ng=1   ; as XK0, driven by selx, which is in5 inverted
+XIP5   selx     in5      vddl     vddl     sg13_hv_pmos  w=1u    l=0.5u  ng=1
+XIN5   selx     in5      vss      vss      sg13_hv_nmos  w=0.5u  l=0.6u  ng=1
 
 * ---- decoder ---------------------------------------------------------------
 

@@ -36,7 +36,7 @@ Vin     in       0        1.1
 Xcore   vdd 0 in in out out vbn vbp vbpc vbn vbnc
 +       selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +       dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
-Xdec    vddl 0 trim0 trim1 trim2 trim3 trim4 trim5
+Xdec    vddl vddl 0 trim0 trim1 trim2 trim3 trim4 trim5
 +       selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +       dump0 dump1 dump2 dump3 dump4 selx dumpx  trim_decoder
 
