@@ -67,8 +67,8 @@ The pins and their levels are listed below.
      - 10 uA forced into the macro from the system's reference
    * - trim5 to trim0
      - digital inputs
-     - static offset-binary trim code, vdd levels; each pin is about
-       1.2 Mohm to vss and draws up to 5 uA when high
+     - static offset-binary trim code, vdd levels; a high pin draws only
+       leakage (section 6)
 
 3 Operating conditions
 ======================
@@ -453,8 +453,12 @@ The average supply current at 3.3 V, 27 C, typical process and 1 MS/s is
 Of it, about 43 uA runs in the top plates' level: the follower's 40 uA sink
 and the 2.5 uA that lifts its gate. The fixed level vcmi that it replaced
 drew 0.1 mA (0.433 mA in all in the CI run of commit 9d4517c).
-The reference current comes on top of it, and a high trim pin draws up to
-5 uA more.
+The reference current comes on top of it. Each trim pin enters through two
+NMOS pass devices and a keeper, so a high pin draws only leakage. The
+trim_pin bench, with every pin high and the clock at 1 MS/s, read at most
+5.4 pA into a pin at the four corners, at fast_hot (section 10). Nearly
+all of it flows through the 1 Tohm that the simulator's rshunt puts on the
+pin and its middle node.
 
 7 Area
 ======
@@ -504,10 +508,10 @@ measurements. The device sums and areas of the blocks are listed below.
      - 4,290
      - estimate
    * - trim_decoder
-     - 30
+     - 44
      - 0
-     - 1,119
-     - 2,390
+     - 0
+     - 220
      - estimate
    * - clock_gen
      - 118
@@ -525,7 +529,7 @@ measurements. The device sums and areas of the blocks are listed below.
      -
      -
      -
-     - about 76,100 (0.076 mm2)
+     - about 74,000 (0.074 mm2)
      - drawn core plus estimates
 
 The switch rail's MOS reservoir (seven 400u/10u devices, 123 pF) takes half
@@ -691,9 +695,11 @@ term does not describe is in the transistor SFDR of section 4 only.
 10 Runs
 =======
 
-The figures of this datasheet come from the runs below. The circuits,
-layout and benches of the CI run are those of this datasheet's commit;
-the other runs name the circuits that they ran on.
+The figures of this datasheet come from the runs below. The layout of the
+CI run is that of this datasheet's commit, and so are its circuits and
+benches except the trim pins' input stage and the benches' start, which
+changed after it (the failure log's note 4.9). The other runs name the
+circuits that they ran on.
 
 .. list-table::
    :header-rows: 1
@@ -733,6 +739,10 @@ the other runs name the circuits that they ran on.
        5c82e36
      - extracted core, other blocks schematic
      - 5.1
+   * - ``signoff sim`` of the trim_pin bench at the four corners on the
+       circuits and benches of commit 859d3c8
+     - extracted core, other blocks schematic
+     - 6
    * - ``make area`` and ``make layout-plot``
      - schematic device sums and drawn layout
      - 7, 8.4

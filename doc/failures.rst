@@ -130,7 +130,7 @@ run that made them.
    The static decoder ran on vdd, so at 3.6 V every off device sat exactly
    at the limit, and millivolts coupled from the DAC switches took one over
    it. The decoder now runs on vddl, so trim_dac has a vddl port, and the
-   pins enter at a level below vddl (4.6 gives the present input stage).
+   pins enter at a level below vddl (4.9 gives the present input stage).
 
 4.6 Trim inputs made the macro's operating point fail to converge
    With the first vddl input stage, an NMOS pass device gated by vddl with a
@@ -192,6 +192,39 @@ run that made them.
    (xclock.xmr2p, unchanged), 3.454 V at ss_bcs_3v6, 3.450 V at ff_wcs_3v6
    and 3.440 V at ff_3v6_cold (all on xmclmp, gate-drain), and 3.170 V at
    tt (same benches).
+
+4.9 Trim pins drew up to 5 uA
+   Through its rhigh divider (4.6) a high pin drew up to 5 uA, against a
+   limit of 10 nA for a high pin in operation and in the planned power-down
+   mode, in which vddl is pulled to vss while the pins may stay high and no
+   device may hold more than 3.5 V. Each pin now enters through two NMOS
+   pass devices in series, the first gated by the new port vgin and the
+   second by vddl, and a weak keeper lifts the decoder input to vddl. vgin
+   is to equal vddl in operation and sit near vdd/2 in power-down, and
+   fujeta.spice ties it to vddl for now. With no other change the macro's
+   operating point again fell back to the pseudo-transient, in both function
+   runs and at codes 16, 48 and 63 of the trim_step bench at tt, while code
+   0, with every input low, converged. The start switches of harness.inc
+   now also tie each decoder input to its level from the code, vddl or 0,
+   until 50 to 60 ns. loop.inc and rail_loop.sp tie in5, the one input high
+   at their code 32, and loop.inc keeps that switch closed for its later
+   operating points. Without it, or with it open and a starting guess in
+   its place, the stability bench's hold operating point lay 0.7 to 1.3 V
+   from the transient at tt. With these, every
+   operating point of the function and trim_pin benches at the four
+   corners, of the trim_step bench at tt, of the stability and rail_loop
+   benches at tt and slow_cold, and of the stress bench at tt and fast_hot
+   converged by dynamic gmin stepping (``signoff sim``). The noise bench's
+   track passes at 125 C still use the fallback, nine times at tt, as they
+   did before the change. The trim bench does not log its operating points,
+   so its 200 readings over 20 mismatch samples at tt were solved again in
+   ngspice from that run's decks. One fell back, sample 3 at code 32, 3.6 V
+   and -40 C, whose reading lay within 3 uV of the one at 3.0 V and -40 C.
+   The same 200 operating points with the divider stage, on that run's
+   decks with the decoder and harness of before, gave two fallbacks, samples
+   10 and 20 at 3.0 V and -40 C. The trim_pin bench reads 4.2 to 5.4 pA
+   into each high pin at the four corners, nearly all of it through the
+   1 Tohm of the simulator's rshunt on the pin and its middle node.
 
 5 Benches and measurements
 ==========================

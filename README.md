@@ -40,7 +40,7 @@ The pins are listed below.
 | outp, outn | analog out | held output, common mode vdd/2, 2 pF load per side and the ADC's switched 2 pF array, reset while apart or holding the previous sample (section 5) |
 | clk | digital in | 1 MHz, vdd levels, high tracks, the falling edge holds |
 | iref | analog in | 10 uA forced into the macro |
-| trim5..trim0 | digital in | static offset-binary trim code, vdd levels, 32 injects nothing; about 1.2 Mohm to vss on each pin, up to 5 uA when high |
+| trim5..trim0 | digital in | static offset-binary trim code, vdd levels, 32 injects nothing; a high pin draws only leakage (trim_pin bench, section 3) |
 
 Each block is one hand-written subcircuit in `spice/`. The top level
 `spice/fujeta.spice` connects them, and `spice/sampler.spice` holds the
@@ -49,8 +49,8 @@ and the level that the top plates sample against.
 `spice/ota_core.spice` holds the OTA together with the trim DAC's unit
 current sources, cascodes and steering switches, so that the trim units are
 drawn among the tail units. `spice/trim_decoder.spice` holds the decoder and
-its pin dividers. The rail's feedback divider has its top on the port sense,
-so that the rail's loop can be opened in a testbench.
+its pins' input stage. The rail's feedback divider has its top on the port
+sense, so that the rail's loop can be opened in a testbench.
 
 The macro has no synthesised logic. The kit's standard cells are 1.2 V
 cells and the macro has only the 3.0 to 3.6 V supply, so the clock
@@ -124,8 +124,9 @@ periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
 called by `make test` in `.ci/run` on a fresh clone of commit e70dc4f,
-2026-12-26 (the circuits, layout, benches and model of this README's
-commit are the same). The earlier CI run of commit 6950437, before the
+2026-12-26 (the layout and model of this README's commit are the same, and
+its trim pins' input stage and benches' start are newer, as the end of this
+section gives). The earlier CI run of commit 6950437, before the
 previous-sample array was moved into one include file, gave every row the
 same figure. "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
 worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
@@ -196,6 +197,34 @@ crossed flip switches by the function row, the extra trim unit by the
 trim-code test, the swapped trim select lines by the trim_step row, the
 top-plate level tied to inn alone by the previous_single_low row, and the
 layout fault by LVS.
+
+After that run each trim pin's rhigh divider gave way to two NMOS pass
+devices and a keeper (failure note 4.9), and the benches' start switches
+gained the trim decoder's inputs. The benches that these changes touch were
+run again with `signoff sim` on the circuits and benches of commit 859d3c8
+and on commit 312840c, whose circuits and benches are those of the CI run,
+with the same extracted core. The figures of both are listed below. No
+other row was run again.
+
+| Figure | Bench and corner | Commit 312840c | Commit 859d3c8 |
+|---|---|---|---|
+| held error, full-scale staircase | function, tt, slow_cold, slow_hot, fast_hot | 0.625, 0.521, 0.671, 0.911 mV | 0.625, 0.521, 0.671, 0.912 mV |
+| held error, single-ended 2.8 Vpp staircase | function, tt, slow_cold, slow_hot, fast_hot | 0.428, 0.345, 0.476, 0.666 mV | 0.417, 0.347, 0.476, 0.666 mV |
+| trim step and span, no mismatch | trim_step, tt | 0.820 mV, 52.0 mV | 0.820 mV, 52.0 mV |
+| offset before trim, 20 mismatch samples | trim, tt | -3.65 to +5.65 mV | -3.76 to +5.81 mV |
+| offset after the trim search | trim, tt | 0.001 to 0.402 mV | 0.015 to 0.411 mV |
+| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | trim, tt | 0.151 to 1.757 mV | 0.208 to 1.738 mV |
+| trim code distance from the nearer end | trim, tt | 25 to 31 codes | 25 to 31 codes |
+| trim step from each search | trim, tt | 0.798 to 0.845 mV | 0.798 to 0.845 mV |
+| largest current into a high trim pin, code 63 (no row yet) | trim_pin, tt, slow_cold, slow_hot, fast_hot | | 4.7, 4.2, 4.4, 5.4 pA |
+
+A sample's offset before trim moved by at most 0.16 mV between the two
+commits, with either sign. The trim_pin figure is nearly all the current of
+the 1 Tohm that rshunt puts on the pin and on its middle node. Commit
+859d3c8 also gave the CI run's figures, to the digits of the results table
+above, for the stability and rail_loop benches at tt and slow_cold, the
+stress bench at tt and fast_hot, the noise bench at tt and the startup
+bench at tt and slow_cold.
 
 ## 4 Crossing corners
 
