@@ -51,8 +51,7 @@ XCLN    outn     0        cap_cmim w=36.44u l=36.44u
 * The run starts in hold with the outputs at the common mode. The top plates
 * and vcmfb hold only charge, so bench switches tie them, and the outputs, to
 * the levels they settle at (the top-plate level, vbn where the CMFB
-* balances, and vdd/2) for the operating point, and the wake-up count's
-* latches to their state after the count, and open at 50 to 60 ns,
+* balances, and vdd/2) for the operating point, and open at 50 to 60 ns,
 * before the first clock edge. ngspice's DC homotopies have failed on this
 * macro at some corners and mismatch draws, and its fallback, a
 * pseudo-transient, ignores .ic, so a .ic start then left the outputs and
@@ -64,10 +63,32 @@ Sinitn  outn        initv      initc 0  swinit
 Sinittp xdut.tp     xdut.xsampler.lev  initc 0  swinit
 Sinittn xdut.tn     xdut.xsampler.lev  initc 0  swinit
 Binitfb xdut.vcmfb  0          I=v(initc)*(v(xdut.vcmfb) - v(xdut.vbn) - fbstart)/1k
-Sinitqa xdut.xpd.qa xdut.vddl  initc 0  swinit
-Sinitqb xdut.xpd.qb xdut.vddl  initc 0  swinit
-Sinitqc xdut.xpd.qc xdut.vddl  initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* The power-down control starts at its operating levels through the same
+* switches: the stack's taps at vdd/4, vdd/2 and 3vdd/4, vgin, wakingb and
+* rstb at vddl, run at vmid, pdd, pdl and waking at 0, hcut near its
+* level, and the wake-up count's latches set. Without them ngspice's DC
+* homotopies failed at every corner, and its pseudo-transient fallback at
+* slow_cold (failure note 9.6).
+Vinitq1 initq1   0        {vdd/4}
+Vinitm  initm    0        {vdd/2}
+Vinitq3 initq3   0        {3*vdd/4}
+Vinith  inith    0        {vdd/4+0.6}
+Sinitq1 xdut.xpd.vq1  initq1     initc 0  swinit
+Sinitm  xdut.vmid     initm      initc 0  swinit
+Sinitq3 xdut.vq3      initq3     initc 0  swinit
+Sinitgi xdut.vgin     xdut.vddl  initc 0  swinit
+Sinith  xdut.hcut     inith      initc 0  swinit
+Sinitru xdut.run      initm      initc 0  swinit
+Sinitpd xdut.pdd      0          initc 0  swinit
+Sinitpl xdut.xpd.pdl  0          initc 0  swinit
+Sinitrb xdut.xpd.rstb xdut.vddl  initc 0  swinit
+Sinitwk xdut.waking   0          initc 0  swinit
+Sinitwb xdut.wakingb  xdut.vddl  initc 0  swinit
+Sinitqa xdut.xpd.qa   xdut.vddl  initc 0  swinit
+Sinitqb xdut.xpd.qb   xdut.vddl  initc 0  swinit
+Sinitqc xdut.xpd.qc   xdut.vddl  initc 0  swinit
 
 * vcmfb settles 12 to 17 mV below vbn over the corners. It starts 14 mV
 * below, through 1 kohm like the switches, which puts the first held common

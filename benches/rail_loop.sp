@@ -68,6 +68,21 @@ Sinitn   outn     initv    initc 0  swinit
 Sinittp  tp       xsampler.lev  initc 0  swinit
 Sinittn  tn       xsampler.lev  initc 0  swinit
 Sinitfb  vcmfb    vbn      initc 0  swinit
+Vinitq1  initq1   0        {vdd/4}
+Vinitm   initm    0        {vdd/2}
+Vinitq3  initq3   0        {3*vdd/4}
+Vinith   inith    0        {vdd/4+0.6}
+Sinitq1  xpd.vq1  initq1   initc 0  swinit
+Sinitm   vmid     initm    initc 0  swinit
+Sinitq3  vq3      initq3   initc 0  swinit
+Sinitgi  vgin     vddl     initc 0  swinit
+Sinith   hcut     inith    initc 0  swinit
+Sinitru  run      initm    initc 0  swinit
+Sinitpd  pdd      0        initc 0  swinit
+Sinitpl  xpd.pdl  0        initc 0  swinit
+Sinitrb  xpd.rstb vddl     initc 0  swinit
+Sinitwk  waking   0        initc 0  swinit
+Sinitwb  wakingb  vddl     initc 0  swinit
 Sinitqa  xpd.qa   vddl     initc 0  swinit
 Sinitqb  xpd.qb   vddl     initc 0  swinit
 Sinitqc  xpd.qc   vddl     initc 0  swinit

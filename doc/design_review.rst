@@ -302,9 +302,10 @@ the fix and the test or run that covers it.
 
 The plan for the drawn macro and a power-down mode was read against the
 built netlists and the sign-off tool's rules for drawn cells, which gave the
-findings M1 to M5. Neither the power-down mode nor the drawn macro is built
-yet, so none of these rows has its test yet: each names the test that the
-later work brings, and the parts stand in ``signoff/pending`` until then.
+findings M1 to M5. The power-down mode is now built, and M1 to M4 name the
+rows and runs that cover them. The drawn macro is not built yet, so M5 names
+the test that the later work brings, and its parts stand in
+``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -320,35 +321,51 @@ later work brings, and the parts stand in ``signoff/pending`` until then.
        charged near 5.6 V at fast_hot, with the clock generator stopped and
        nothing to discharge them.
      - breaks device_stress
-     - Power-down first forces the clock generator into hold, and a delayed
-       copy turns the rail and the rest off.
-     - Not built yet: the stress bench with power-down rising in track and
-       in hold, with the power-down mode.
+     - pd resets the wake-up count at once, and its waking output holds the
+       clock generator's first gate in hold whatever clk does. A copy of pd
+       delayed by about 50 ns (pdd) then turns the rail, the bias and the
+       dividers off and pulls the outputs to vss.
+     - The stress bench now raises pd in the middle of a track phase and of
+       a hold phase, holds it for 2 us and releases it, with iref on, under
+       the rows device_stress and device_stress_margin at every corner. The
+       planted fault clock_gate_open, in which the clock gate ignores
+       waking, must fail device_stress_margin.
    * - M2
      - Off levels put the full supply across single devices (cascodes with
        their gates at opposite rails, the rail's pass device).
      - breaks device_stress
-     - No device holds the full supply in power-down: stacked pull devices on
-       a mid-level, and a series device for the pass device.
-     - Not built yet: the stress bench in power-down and through both
-       transitions at every corner, with the power-down mode.
+     - In power-down vbp goes to vdd, vbpc to vmid and vbnc rests a few
+       hundred mV above vss. The pins' pass devices are gated by vgin, which
+       stays a threshold below vq3, the pass device has a series device on
+       vmid, the cuts from vdd are two-device stacks on hcut and vmid, and the
+       control runs on the stack's mid-levels. The trim decoder runs on vgin,
+       so its switches keep the trim units' nodes off vdd.
+     - The same stress runs, in power-down and through both edges at every
+       corner. The failure log (9.1, 9.2, 9.4) gives the cases that the
+       bench found on the way.
    * - M3
      - Wake-up restarts the CMFB from zero, and the common mode needs about
        eight periods to come within 50 mV at slow_hot.
      - breaks the wake-up row
-     - For two clock periods after wake-up the outputs are held at vocm and
-       vcmfb at vbn, and vocm gets a faster start.
-     - Not built yet: the wake-up row from a full-scale input at every
-       corner, with the power-down mode. The start-up bench now reads its
-       held samples from the first clock period of the supply ramp
-       (figures ready_us and ready_supply_v).
+     - The wake-up count holds the clock in hold, the outputs at vocm and
+       vcmfb at vbn until the second rising clk edge after vddl and the bias
+       are back, and a 13.2 kohm divider from vddl starts vocm in that time.
+     - Row wakeup at every corner, from a +1.6 V differential input, read
+       from the first hold edge after pd falls. A run at slow_hot with the
+       outputs' and vcmfb's hold switches taken out (``signoff sim`` of the
+       wakeup bench on a patched copy) gave the same 2.65 us as the design,
+       so the bias and clock sequence, not the hold, sets the figure there.
    * - M4
      - Trim pins and iref draw current that a power-down row reading i(vdd)
        alone would not see.
      - gives a false pass
-     - Trim pins enter through a pass device and keeper, and the power-down
-       current is summed over vdd and every input pin with iref off.
-     - Not built yet: the power-down current row, with the power-down mode.
+     - Trim pins enter through two pass devices gated by vgin and a keeper,
+       and iref is pulled to vss by pdd, which takes the system's current if
+       it is left on.
+     - Row power_down_current sums vdd, clk, pd, the six trim pins (all
+       high) and both inputs with iref off, and row trim_pin_current reads
+       each high pin in operation and in power-down, at every corner. The
+       datasheet states that the system turns iref off in power-down.
    * - M5
      - Extracting every leaf multiplies CI time about 3.5 times.
      - breaks CI

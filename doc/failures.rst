@@ -490,3 +490,70 @@ run that made them.
    bench now judges the run-in that way, against the same 1 mV, and runs in
    twelve samples in place of eight. The record's figures were 80.7 dB
    with the array and without it.
+
+9 Power-down mode
+=================
+
+9.1 The clock gate kicked clkin above vddl
+   With the wake-up gate placed in the first clock inverter as a NAND of
+   clkin and wakingb, pd rising while clk was high switched clkb with clkin
+   static, and the gate-drain charge of the NAND's devices lifted clkin, held
+   only by its keeper, to 3.91 V at fast_hot (stress bench, XMIBN
+   gate-source). The NAND now takes the clock from clkr, two inverters after
+   clkin.
+
+9.2 Trim units at vdd in power-down
+   With the decoder on vddl, every steering and dump switch was off in
+   power-down, and the trim units' nodes charged through the current sources'
+   leakage to vdd, 3.7 V from drain to source across the steering switches at
+   fast_hot (stress bench, xota switches after pd rose and after it fell).
+   The decoder now runs on vgin, which stays a threshold below vq3 in
+   power-down, so the switches stay set and hold the units' nodes low. A
+   first version also released iref before vddl was back, with the same
+   result 140 ns after pd fell. The current sources now wait, because vbp is
+   held at vdd through XMPDP until vgin follows vddl back up.
+
+9.3 The stack's taps dragged by the bias lines and a reset capacitor
+   In the first version the wake-up count's reset was a 1 pF capacitor
+   charged from vmid, and the cascode lines were pulled to vmid through
+   minimum-length devices. vmid fell from 1.65 to 0.95 V on entry to
+   power-down and rose to 2.3 V on wake-up at tt (wakeup bench), which slowed
+   vddl's start through the rail's series device, so the bias was not settled
+   when the count ended and the wake-up took 7.65 us. The reset now charges
+   rstb from vddl through a weak device, the line pulls are weak, and vbnc is
+   no longer pulled: with iref at vss it rests a few hundred mV above vss,
+   where no device reaches 3.5 V.
+
+9.4 The bias restart ran away
+   Holding iref at vss until the count's reset ended, with vbnc pulled to
+   vmid and XRN cut, left vbnc at 0.4 V when the bias restarted, so iref's
+   cascode was starved and vbn overshot to 1.65 V for about 1 us (wakeup
+   bench at tt, wake-up 7.65 us). iref is now released with pdd, vbnc is not
+   cut, and the start-up device XMSU, now 2u/1u and on vddl, lifts vbnc
+   within about 0.1 us. XMSU's drain was on vdd before, which put 3.6 V from
+   gate to drain with iref at vss (stress bench at fast_hot).
+
+9.5 The vocm start drew the rail down
+   A first vocm start divider of 4.4 kohm drew 0.68 mA from vddl while the
+   macro woke up, and with the rail's error amplifier still starting, vddl
+   took over 1 us to come up at tt and sat 0.18 V low. The divider is now
+   13.2 kohm, 0.23 mA.
+
+9.6 Operating points after the power-down block
+   With the power-down block in place, ngspice's DC homotopies failed at
+   every corner, and its pseudo-transient fallback failed in the wakeup
+   bench at tt and slow_cold. Replacing parts of the block by ideal sources
+   in the failing decks traced it to the nodes through which the block feeds
+   the rest of the macro, above all a PMOS that joined vgin to vmid when
+   vddl was low and the logic that gated iref's pull-down: either alone
+   kept the homotopies from converging. The first was replaced by a
+   follower from vq3 and the second by pdd itself, and the harness's start
+   switches now also tie the block's outputs and internal state to their
+   operating levels, with which the direct solution converged in the deck
+   that had failed at slow_cold.
+
+9.7 The time step collapsed when pd reset the count
+   At slow_cold the power_down bench stopped 25 ns after pd rose with
+   "timestep too small", as the count's latches were reset. Their nodes
+   carried only the gates of minimum devices. With 5 to 30 fF of wire load on
+   the latch, stack and driver nodes the run completes.

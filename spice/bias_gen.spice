@@ -54,11 +54,14 @@ XRF2   vocm   fbot   vss    rppd  w=1u   l=27u                       ; 7.2 kohm,
 XMFD   fbot   waking vss    vss   sg13_hv_nmos w=8u    l=0.6u ng=2
 
 * ---- power-down ------------------------------------------------------------
-* iref is taken to vss and vbpc to vmid, so that no device holds vdd against a
-* node at vss. vbp then rests a few hundred mV below vdd, the current sources
-* mirror only the leakage of XMN2, and vbnc rests where XMNC carries that
-* leakage, a few hundred mV above vss.
+* iref is taken to vss, vbp to vdd and vbpc to vmid, so that no current flows
+* and no device holds vdd against a node at vss. vbnc rests where XMNC
+* carries the leakage of XMP1, a few hundred mV above vss. Without the pull-up
+* on vbp, its large gate load leaves it for microseconds where the current
+* sources still carry 0.26 uA at slow_cold. After power-down the pull-up
+* holds the current sources off until vddl is back.
 XMPDI  iref   pdd    vss    vss   sg13_hv_nmos w=2u    l=0.6u        ; takes the system's 10 uA if it stays on
+XMPDP  vbp    vgin   vdd    vdd   sg13_hv_pmos w=0.5u  l=4u          ; current sources off until vgin follows vddl back up
 XMPDC  vbpc   vgin   vmid   vbpc  sg13_hv_pmos w=0.5u  l=10u         ; vbpc to vmid + Vt, weak so the bias lines cannot pull vmid
 
 * ---- wire loads ------------------------------------------------------------

@@ -86,4 +86,23 @@ XMWBN  wakingb qcn   vss    vss    sg13_hv_nmos w=2u   l=0.6u
 XMWP   waking wakingb vddl  vddl   sg13_hv_pmos w=4u   l=0.5u
 XMWN   waking wakingb vss   vss    sg13_hv_nmos w=2u   l=0.6u
 
+* ---- wire loads ------------------------------------------------------------
+* The latch and count nodes carry only the gates of minimum devices. Without
+* their wire loads, ngspice's time step collapsed where pd reset the count at
+* slow_cold.
+XCWQA  qa     vss    cparasitic c=10f
+XCWQAN qan    vss    cparasitic c=10f
+XCWQB  qb     vss    cparasitic c=10f
+XCWQBN qbn    vss    cparasitic c=10f
+XCWQC  qc     vss    cparasitic c=10f
+XCWQCN qcn    vss    cparasitic c=10f
+XCWSA  sa     vss    cparasitic c=5f
+XCWSB1 sb1    vss    cparasitic c=5f
+XCWSB2 sb2    vss    cparasitic c=5f
+XCWSC1 sc1    vss    cparasitic c=5f
+XCWSC2 sc2    vss    cparasitic c=5f
+XCWRV  rstv   vss    cparasitic c=10f
+XCWWK  waking vss    cparasitic c=30f                                ; to the clock gate, cmfb and bias_gen
+XCWWB  wakingb vss   cparasitic c=30f
+
 .ends power_down
