@@ -74,7 +74,7 @@ Binitfb xdut.vcmfb  0          I=v(initc)*(v(xdut.vcmfb) - v(xdut.vbn) - fbstart
 Vinitq1 initq1   0        {vdd/4}
 Vinitm  initm    0        {vdd/2}
 Vinitq3 initq3   0        {3*vdd/4}
-Vinith  inith    0        {vdd/4+0.6}
+Vinith  inith    0        {vdd/4+0.4}
 Sinitq1 xdut.xpd.vq1  initq1     initc 0  swinit
 Sinitm  xdut.vmid     initm      initc 0  swinit
 Sinitq3 xdut.vq3      initq3     initc 0  swinit
@@ -111,3 +111,4 @@ Sinitd2 xdut.xtrim.in2  initd2  initc 0  swinit
 Sinitd3 xdut.xtrim.in3  initd3  initc 0  swinit
 Sinitd4 xdut.xtrim.in4  initd4  initc 0  swinit
 Sinitd5 xdut.xtrim.in5  initd5  initc 0  swinit
+

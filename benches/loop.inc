@@ -29,7 +29,7 @@ Vt5     trim5    0        {vdd}
 XPD      vdd 0 vddl 0 clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
 XRAIL    vdd 0 vddl vddl vmid vq3 pdd run hcut  switch_rail
 XCLOCK   vddl 0 clk vgin wakingb clkr clkinb p1eb p1 p1b p2 p2b  clock_gen
-XBIAS    vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vgin pdd hcut waking wakingb  bias_gen
+XBIAS    vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
 XOTA     vdd 0 tn tp ap an vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
@@ -61,21 +61,21 @@ Sinitfb  vcmfb    vbn      initc 0  swinit
 Vinitq1  initq1   0        {vdd/4}
 Vinitm   initm    0        {vdd/2}
 Vinitq3  initq3   0        {3*vdd/4}
-Vinith   inith    0        {vdd/4+0.6}
-Sinitq1  xpd.vq1  initq1   initc 0  swinit
-Sinitm   vmid     initm    initc 0  swinit
-Sinitq3  vq3      initq3   initc 0  swinit
-Sinitgi  vgin     vddl     initc 0  swinit
+Vinith   inith    0        {vdd/4+0.4}
+Sinitq1  xpd.vq1  initq1   initd 0  swinit
+Sinitm   vmid     initm    initd 0  swinit
+Sinitq3  vq3      initq3   initd 0  swinit
+Sinitgi  vgin     vddl     initd 0  swinit
 Sinith   hcut     inith    initc 0  swinit
-Sinitru  run      initm    initc 0  swinit
-Sinitpd  pdd      0        initc 0  swinit
-Sinitpl  xpd.pdl  0        initc 0  swinit
-Sinitrb  xpd.rstb vddl     initc 0  swinit
-Sinitwk  waking   0        initc 0  swinit
-Sinitwb  wakingb  vddl     initc 0  swinit
-Sinitqa  xpd.qa   vddl     initc 0  swinit
-Sinitqb  xpd.qb   vddl     initc 0  swinit
-Sinitqc  xpd.qc   vddl     initc 0  swinit
+Sinitru  run      initm    initd 0  swinit
+Sinitpd  pdd      0        initd 0  swinit
+Sinitpl  xpd.pdl  0        initd 0  swinit
+Sinitrb  xpd.rstb vddl     initd 0  swinit
+Sinitwk  waking   0        initd 0  swinit
+Sinitwb  wakingb  vddl     initd 0  swinit
+Sinitqa  xpd.qa   vddl     initd 0  swinit
+Sinitqb  xpd.qb   vddl     initd 0  swinit
+Sinitqc  xpd.qc   vddl     initd 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * The trim decoder's input in5, high at code 32, starts at vddl through a
@@ -110,3 +110,4 @@ Rheldsp  outp     heldsp   {rheld} noisy=0
 Vheldsp  heldsp   vcmfb    {vsensep}
 Rheldsn  outn     heldsn   {rheld} noisy=0
 Vheldsn  heldsn   vcmfb    {vsensen}
+

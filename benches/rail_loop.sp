@@ -37,7 +37,7 @@ Vt5      trim5    0        {vdd}
 XPD      vdd 0 vddl 0 clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
 XRAIL    vdd 0 rail sense vmid vq3 pdd run hcut  switch_rail
 XCLOCK   vddl 0 clk vgin wakingb clkr clkinb p1eb p1 p1b p2 p2b  clock_gen
-XBIAS    vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vgin pdd hcut waking wakingb  bias_gen
+XBIAS    vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
 XOTA     vdd 0 tn tp outp outn vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
@@ -71,7 +71,7 @@ Sinitfb  vcmfb    vbn      initc 0  swinit
 Vinitq1  initq1   0        {vdd/4}
 Vinitm   initm    0        {vdd/2}
 Vinitq3  initq3   0        {3*vdd/4}
-Vinith   inith    0        {vdd/4+0.6}
+Vinith   inith    0        {vdd/4+0.4}
 Sinitq1  xpd.vq1  initq1   initc 0  swinit
 Sinitm   vmid     initm    initc 0  swinit
 Sinitq3  vq3      initq3   initc 0  swinit
@@ -88,8 +88,16 @@ Sinitqb  xpd.qb   vddl     initc 0  swinit
 Sinitqc  xpd.qc   vddl     initc 0  swinit
 .model swinit sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
+* ---- operating points ---------------------------------------------------------
+* With the power-down control in place, ngspice's DC homotopies failed on this
+* deck at tt and slow_cold, and so did its pseudo-transient fallback at its
+* default 100 ns step. Each operating point here comes from the
+* pseudo-transient alone, 20 us in 10 ns steps, which converged to the
+* homotopies' solution where those converged (failure note 9.6). A reset
+* drops the setting, so it follows every reset.
 .control
 set num_threads=1
+optran 0 0 0 10n 20u 0
 save vddl rail sense i(vdraw) i(vprobe)
 
 * ---- vddl current with the clock running ------------------------------------
@@ -134,6 +142,7 @@ foreach pass 0 1
     let value = tran1.draw
     alterparam sink=$&value
     reset
+    optran 0 0 0 10n 20u 0
     op
     let vddl_sink_v = v(vddl)
     if abs(vddl_sink_v - tran1.vddl_running_v) > 10e-3
@@ -146,12 +155,14 @@ foreach pass 0 1
   alterparam iinject=0
   alterparam vinject=1
   reset
+  optran 0 0 0 10n 20u 0
   ac dec 40 10 10G
   let returned = -v(rail)/v(sense)
   set voltageplot = $curplot
   alterparam vinject=0
   alterparam iinject=1
   reset
+  optran 0 0 0 10n 20u 0
   ac dec 40 10 10G
   let into = i(vprobe)
   let current_ratio = into/(1 - into)

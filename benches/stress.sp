@@ -6,7 +6,7 @@
 * microcontroller starts its clock after its supply. Then the input alternates
 * between -1.6 V and +1.6 V differential, so each track starts with the bottom
 * plates 1.6 V away from the new input. pd then rises in the middle of a track
-* phase and of a hold phase, stays high for 2 us and falls, and the macro
+* phase and of a hold phase, stays high for 1 us and falls, and the macro
 * wakes up, with iref on throughout.
 
 .param code=32
@@ -18,11 +18,11 @@ Vhp  sigp cm  PULSE(-0.8 0.8 2.8505u 10n 10n 990n 2u)
 Vhn  cm  sign PULSE(-0.8 0.8 2.8505u 10n 10n 990n 2u)
 
 * ---- power-down in track and in hold, iref left on --------------------------
-.param pdhigh=8.35u pdlow=10.35u pdhigh2=14.85u pdlow2=16.85u
+.param pdhigh=8.35u pdlow=9.35u pdhigh2=12.85u pdlow2=13.85u
 
 .control
 set num_threads=1
-tran 1n 20.1u
+tran 1n 16.85u
 write stress.raw
 listing e
 .endc

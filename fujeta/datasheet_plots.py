@@ -159,6 +159,27 @@ def agreement(spec, out, run, pyplot):
     return _save(figure, axes, out, "model_agreement_tt.png", run, "model bench, extracted core and model")
 
 
+WAKEUP_CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+WAKEUP_FALL = 2.35e-6
+WAKEUP_READS = 3.0005e-6 + PERIOD * np.arange(7)
+
+
+def wakeup(spec, out, run, pyplot):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in WAKEUP_CORNERS:
+        time, value = waveform(_file(spec / "wakeup" / corner / "wakeup.raw"))
+        shown = time >= WAKEUP_FALL - 0.5e-6
+        axes.plot((time[shown] - WAKEUP_FALL) * 1e6, value[shown], label=corner, linewidth=0.8)
+    held = differential(_file(spec / "wakeup" / "tt" / "wakeup.raw"), WAKEUP_READS)
+    axes.plot((WAKEUP_READS - WAKEUP_FALL) * 1e6, held, "k.", markersize=4, label="read, tt")
+    axes.axvline(0.0, color="k", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("time after pd falls (us)")
+    axes.set_ylabel("outp - outn (V)")
+    axes.set_title("Wake-up with a +1.6 V differential input", fontsize=9)
+    axes.legend(fontsize=7)
+    return _save(figure, axes, out, "wakeup.png", run, "wakeup bench, extracted core")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fujeta.datasheet_plots",
                                      description="Datasheet curves from signoff run outputs.")
@@ -171,7 +192,7 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
     pyplot = _pyplot()
     return [draw(spec, args.out, args.run, pyplot)
-            for draw in (spectrum, settling, trim_offsets, trim_transfer, agreement)]
+            for draw in (spectrum, settling, trim_offsets, trim_transfer, agreement, wakeup)]
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 * bias_gen.spice                     cascode bias lines and vocm
 * ----------------------------------------------------------------------------
 
-.subckt bias_gen vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vgin pdd hcut waking wakingb
+.subckt bias_gen vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb
 
 * ---- reference diode -------------------------------------------------------
 XMRC   iref   vbnc   nref   vss   sg13_hv_nmos w=9.6u  l=1.2u ng=2   ; folding cascode at 10/75, same drain voltage
@@ -13,7 +13,7 @@ XRL    iref   vbn    vss    rppd  w=1u   l=2u                        ; line tap,
 * Without current the cascode gates rest at vss and no branch conducts. The
 * bench then lifts iref, this device charges vbnc and the loop starts. In
 * operation iref sits at least 0.4 V below vbnc, so it stays off.
-XMSU   vddl   iref   vbnc   vss   sg13_hv_nmos w=2u    l=1u   ng=1   ; lifts vbnc from a few hundred mV after power-down within about 0.1 us; on vddl, as iref sits at vss in power-down
+XMSU   vddl   iref   vbnc   vss   sg13_hv_nmos w=10u   l=1u   ng=2   ; lifts vbnc from a few hundred mV after power-down; on vddl, as iref sits at vss in power-down
 
 * ---- vbnc ------------------------------------------------------------------
 * The cascode replica sits on 34 kohm, so the folding sources keep 10 uA x R
@@ -58,10 +58,10 @@ XMFD   fbot   waking vss    vss   sg13_hv_nmos w=8u    l=0.6u ng=2
 * and no device holds vdd against a node at vss. vbnc rests where XMNC
 * carries the leakage of XMP1, a few hundred mV above vss. Without the pull-up
 * on vbp, its large gate load leaves it for microseconds where the current
-* sources still carry 0.26 uA at slow_cold. After power-down the pull-up
-* holds the current sources off until vddl is back.
+* sources still carry 0.26 uA at slow_cold. The pull-up and iref's pull-down
+* let go together when pdd falls.
 XMPDI  iref   pdd    vss    vss   sg13_hv_nmos w=2u    l=0.6u        ; takes the system's 10 uA if it stays on
-XMPDP  vbp    vgin   vdd    vdd   sg13_hv_pmos w=0.5u  l=4u          ; current sources off until vgin follows vddl back up
+XMPDP  vbp    vq3    hcut   vdd   sg13_hv_pmos w=2u    l=0.5u        ; from hcut, which is vdd only in power-down; off in operation, where vbp sits near vq3
 XMPDC  vbpc   vgin   vmid   vbpc  sg13_hv_pmos w=0.5u  l=10u         ; vbpc to vmid + Vt, weak so the bias lines cannot pull vmid
 
 * ---- wire loads ------------------------------------------------------------

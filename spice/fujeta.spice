@@ -17,7 +17,7 @@
 XPD      vdd vss vddl pd clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
 XRAIL    vdd vss vddl vddl vmid vq3 pdd run hcut  switch_rail
 XCLOCK   vddl vss clk vgin wakingb clkr clkinb p1eb p1 p1b p2 p2b  clock_gen
-XBIAS    vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vgin pdd hcut waking wakingb  bias_gen
+XBIAS    vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
 
 * ---- hold amplifier with its trim cells -------------------------------------
 * The decoder runs on vgin, so in power-down its switches stay set at vmid and

@@ -28,7 +28,7 @@ Vdd     vdd      0        {vdd}
 Vref    refsup   0        {vdd}
 Iref    refsup   iref     10u
 Xpd     vdd 0 vddl 0 clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
-Xbias   vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vgin pdd hcut waking wakingb  bias_gen
+Xbias   vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
 Xrail   vdd 0 vddl vddl vmid vq3 pdd run hcut  switch_rail
 Vclkr   clkr     0        0
 Vclkinb clkinb   0        0

@@ -29,6 +29,7 @@ and the main curves.
                     inp, inn --> 0.5 Mohm each --> source follower (sampler) --> lev, follows the input common mode
                     vdd --> switch_rail --> vddl (vdd - 0.27 V) for every switching circuit
                                  ^ sense, joined to vddl
+                    pd --> power_down --> waking (clock gate, outputs to vocm), pdd (rail, bias and outputs off)
 ```
 
 The pins are listed below.
@@ -39,8 +40,9 @@ The pins are listed below.
 | inp, inn | analog in | 3.2 Vpp differential full scale, common mode vdd/2 +-0.6 V; or 2.8 Vpp single-ended on inp with inn at vdd/2; 0.5 Mohm from each to the top plates' level circuit |
 | outp, outn | analog out | held output, common mode vdd/2, 2 pF load per side and the ADC's switched 2 pF array, reset while apart or holding the previous sample (section 5) |
 | clk | digital in | 1 MHz, vdd levels, high tracks, the falling edge holds |
-| iref | analog in | 10 uA forced into the macro |
-| trim5..trim0 | digital in | static offset-binary trim code, vdd levels, 32 injects nothing; a high pin draws only leakage (trim_pin bench, section 3) |
+| iref | analog in | 10 uA forced into the macro; the system turns it off in power-down, and the macro takes it to vss if it stays on |
+| pd | digital in | vdd levels, high powers the macro down (section 6) |
+| trim5..trim0 | digital in | static offset-binary trim code, vdd levels, 32 injects nothing; a high pin draws only leakage, in operation and in power-down (row trim_pin_current) |
 
 Each block is one hand-written subcircuit in `spice/`. The top level
 `spice/fujeta.spice` connects them, and `spice/sampler.spice` holds the
@@ -51,6 +53,10 @@ current sources, cascodes and steering switches, so that the trim units are
 drawn among the tail units. `spice/trim_decoder.spice` holds the decoder and
 its pins' input stage. The rail's feedback divider has its top on the port
 sense, so that the rail's loop can be opened in a testbench.
+`spice/power_down.spice` holds the power-down control: a diode stack that
+sets the mid-levels vq1, vmid and vq3 of vdd, the pd input and its delayed
+copy, the level vgin that gates the pins' pass devices and supplies the trim
+decoder, the cut level of the dividers from vdd, and the wake-up count.
 
 The macro has no synthesised logic. The kit's standard cells are 1.2 V
 cells and the macro has only the 3.0 to 3.6 V supply, so the clock
