@@ -83,8 +83,12 @@ def main(argv=None):
     with SpiceSession("trim.sp", cwd=folder) as session:
         session.command("set num_threads=1")
 
+        # Each reading keeps outp and outn alone. A copy of this bench that kept
+        # every node, as a tran without a save does, took 61.5 s for sample 1 at
+        # tt against 57.6 s, with the same ten readings.
         def reading(code, supply=vdd, temperature=temp):
             session.reset({"code": code, "vdd": supply}, temperature)
+            session.command("save outp outn")
             session.command(f"tran 1n {RUN_TO} 0 5n")
             session.command("let diff = v(outp) - v(outn)")
             session.command(f"meas tran held find diff at={READ_AT}")

@@ -116,12 +116,16 @@ class Part:
         self.code = parameters["code"]
         self.vdd = parameters["vdd"]
         self.temperature = temperature
+        self.saved = []
         self.stop = None
 
     def command(self, text):
         self.last_command = text
         self.last_output = ""
-        if text.startswith("tran "):
+        if text.startswith("save "):
+            self.saved = text.split()[1:]
+        elif text.startswith("tran "):
+            assert self.saved == ["outp", "outn"]
             self.stop = text.split()[2]
         elif text.startswith("meas "):
             assert text.endswith(f"at={trim_bench.READ_AT}")
