@@ -199,9 +199,10 @@ run that made them.
    mode, in which vddl is pulled to vss while the pins may stay high and no
    device may hold more than 3.5 V. Each pin now enters through two NMOS
    pass devices in series, the first gated by the new port vgin and the
-   second by vddl, and a weak keeper lifts the decoder input to vddl. vgin
-   is to equal vddl in operation and sit near vdd/2 in power-down, and
-   fujeta.spice ties it to vddl for now. With no other change the macro's
+   second by vddl, and a weak keeper lifts the decoder input to vddl. The
+   power-down step then put both pass devices and the decoder on vgin,
+   which equals vddl in operation and sits a threshold below vq3 in
+   power-down (note 9.2). With no other change the macro's
    operating point again fell back to the pseudo-transient, in both function
    runs and at codes 16, 48 and 63 of the trim_step bench at tt, while code
    0, with every input low, converged. The start switches of harness.inc
@@ -222,9 +223,11 @@ run that made them.
    and -40 C, whose reading lay within 3 uV of the one at 3.0 V and -40 C.
    The same 200 operating points with the divider stage, on that run's
    decks with the decoder and harness of before, gave two fallbacks, samples
-   10 and 20 at 3.0 V and -40 C. The trim_pin bench reads 4.2 to 5.4 pA
-   into each high pin at the four corners, nearly all of it through the
-   1 Tohm of the simulator's rshunt on the pin and its middle node.
+   10 and 20 at 3.0 V and -40 C. The trim_pin bench of that commit read 4.2
+   to 5.4 pA into each high pin at the four corners, nearly all of it
+   through the 1 Tohm of the simulator's rshunt on the pin and its middle
+   node. The power_down bench now reads the pins, in operation and in
+   power-down (row trim_pin_current).
 
 5 Benches and measurements
 ==========================
@@ -544,16 +547,48 @@ run that made them.
    every corner, and its pseudo-transient fallback failed in the wakeup
    bench at tt and slow_cold. Replacing parts of the block by ideal sources
    in the failing decks traced it to the nodes through which the block feeds
-   the rest of the macro, above all a PMOS that joined vgin to vmid when
-   vddl was low and the logic that gated iref's pull-down: either alone
-   kept the homotopies from converging. The first was replaced by a
-   follower from vq3 and the second by pdd itself, and the harness's start
-   switches now also tie the block's outputs and internal state to their
-   operating levels, with which the direct solution converged in the deck
-   that had failed at slow_cold.
+   the rest of the macro: a PMOS that joined vgin to vmid when vddl was low,
+   the logic that gated iref's pull-down, and the vocm start divider, whose
+   resistor ends floated between its off switches. Any one of them kept the
+   homotopies from converging, and the outcome flipped with small changes
+   elsewhere. The first was replaced by a follower from vq3, the second by
+   pdd itself, and the divider's switches now sit between its resistors and
+   vocm. The start switches of harness.inc also tie the block's outputs and
+   internal state to their operating levels, which made the direct solution
+   converge in every run of the function, power_down, wakeup and stress
+   benches at the four corners (``signoff sim``); loop.inc keeps those
+   switches closed in every operating point. The rail_loop bench still
+   failed at tt and slow_cold, so its operating points come from the
+   pseudo-transient alone, 20 us in 10 ns steps, which gave the homotopies'
+   vddl to 1 uV where those converged. The trim-code test case now holds
+   vddl at 22/24 of vdd by a source in place of the rail.
 
 9.7 The time step collapsed when pd reset the count
    At slow_cold the power_down bench stopped 25 ns after pd rose with
    "timestep too small", as the count's latches were reset. Their nodes
    carried only the gates of minimum devices. With 5 to 30 fF of wire load on
    the latch, stack and driver nodes the run completes.
+
+9.8 Trim cascodes at 3.58 V while the bias restarts at fast_hot
+   After power-down the bias takes about 0.7 us to restart, most of it
+   iref's 10 uA charging the 10 pF of vbn and its gates. Meanwhile the
+   trim units' nodes sit at vss through the decoder's switches, and the
+   trim current sources and their cascodes, with vbp and vbpc both near
+   vdd, hold the source nodes at vdd, so each cascode carries nearly the
+   whole supply from drain to source. Four attempts on the stress bench at
+   fast_hot (``signoff sim``, extracted core), each against the 3.5 V of
+   device_stress_margin:
+
+   1. Decoder on vddl, iref released with pdd: 3.73 V on the steering
+      switches 140 ns after pd fell (note 9.2).
+   2. Decoder on vgin, vbp held at vdd until vgin followed vddl back up:
+      3.61 V on XMN2C, whose drain vbp was held while vbn rose.
+   3. vbp and iref released together with pdd, XMSU 2u/1u: 3.58 V on the
+      trim cascodes XMC0 to XMC4, 0.75 us after pd fell.
+   4. XMSU 10u/1u, to lift vbnc faster: 3.579 V, the same devices.
+
+   The specification's 3.6 V of device_stress is met at every corner, and
+   the other corners stay at or under 3.34 V. A fix would hold vbpc at a
+   mid-level, with XRP cut, until the bias current flows, so that the
+   cascodes conduct and split the supply with their sources. It is not
+   built, and the row stands in signoff/pending with its figure.

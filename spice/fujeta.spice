@@ -20,8 +20,9 @@ XCLOCK   vddl vss clk vgin wakingb clkr clkinb p1eb p1 p1b p2 p2b  clock_gen
 XBIAS    vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
 
 * ---- hold amplifier with its trim cells -------------------------------------
-* The decoder runs on vgin, so in power-down its switches stay set at vmid and
-* the trim units' nodes cannot float up to vdd against the steering switches.
+* The decoder runs on vgin, so in power-down its switches stay set, a
+* threshold below vq3, and the trim units' nodes cannot float up to vdd
+* against the steering switches.
 XOTA     vdd vss tn tp outp outn vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core

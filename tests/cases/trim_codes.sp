@@ -9,9 +9,7 @@
 * level, so the folding nodes sit at their operating level and each steering
 * switch carries the current that it injects.
 
-.include ../../spice/power_down.spice
 .include ../../spice/bias_gen.spice
-.include ../../spice/switch_rail.spice
 .include ../../spice/ota_core.spice
 .include ../../spice/trim_decoder.spice
 
@@ -27,11 +25,17 @@
 Vdd     vdd      0        {vdd}
 Vref    refsup   0        {vdd}
 Iref    refsup   iref     10u
-Xpd     vdd 0 vddl 0 clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
+* The power-down control is held at its levels in operation, and vddl at
+* its regulated 22/24 of vdd, by sources.
+Vmid    vmid     0        {vdd/2}
+Vq3     vq3      0        {3*vdd/4}
+Egin    vgin     0        vddl  0  1
+Vpdd    pdd      0        0
+Vhcut   hcut     0        {vdd/4+0.4}
+Vwake   waking   0        0
+Ewakeb  wakingb  0        vddl  0  1
 Xbias   vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
-Xrail   vdd 0 vddl vddl vmid vq3 pdd run hcut  switch_rail
-Vclkr   clkr     0        0
-Vclkinb clkinb   0        0
+Evddl   vddl     0        vdd   0  {22/24}
 Btemp   temper   0        V=temper
 
 * ---- core at its operating point -------------------------------------------
