@@ -30,6 +30,10 @@ outputs holding its previous sample keeps them above vss. The outputs therefore 
 from the common mode and settle to the held value well within the 400 ns
 that the ADC waits.
 
+A high level on the pd pin powers the macro down between conversion
+bursts (section 6). The macro then draws leakage only, with the outputs at
+vss, and it holds valid samples again within the wake-up time of section 4.
+
 The macro contains no synthesised logic. The kit's standard cells are
 1.2 V cells and the macro has only the 3.0 to 3.6 V supply, so the clock
 generator and the trim decoder are hv transistor circuits, simulated with
@@ -64,11 +68,16 @@ The pins and their levels are listed below.
      - 1 MHz, vdd levels, high tracks and the falling edge holds
    * - iref
      - analog input
-     - 10 uA forced into the macro from the system's reference
+     - 10 uA forced into the macro from the system's reference; the system
+       turns it off in power-down, and the macro takes it to vss if it
+       stays on
+   * - pd
+     - digital input
+     - vdd levels; high powers the macro down (section 6)
    * - trim5 to trim0
      - digital inputs
      - static offset-binary trim code, vdd levels; a high pin draws only
-       leakage (section 6)
+       leakage, in operation and in power-down (section 6)
 
 3 Operating conditions
 ======================
@@ -112,7 +121,12 @@ of section 4.
        the ADC's reference from vocm within -0.5 V to +0.5 V, as a SAR
        array that samples on its bottom plates and is never reset does
    * - reference current
-     - 10 uA
+     - 10 uA in operation; off in power-down, which the power-down current
+       of section 6 assumes
+   * - power-down
+     - pd high for any time, with the clock running or stopped; the
+       samples are valid again from the wake-up time of section 4 after
+       pd falls
 
 4 Performance
 =============
@@ -445,20 +459,55 @@ covers, and no part came near it. The run took 53 s
 on this machine and writes the count of parts at each code to
 build/trim_population/codes.csv.
 
-6 Supply current
-================
+6 Supply current and power-down
+===============================
+
+6.1 Supply current
+------------------
 
 The average supply current at 3.3 V, 27 C, typical process and 1 MS/s is
-0.377 mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
+{SUPPLY} mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
 Of it, about 43 uA runs in the top plates' level: the follower's 40 uA sink
-and the 2.5 uA that lifts its gate. The fixed level vcmi that it replaced
-drew 0.1 mA (0.433 mA in all in the CI run of commit 9d4517c).
-The reference current comes on top of it. Each trim pin enters through two
-NMOS pass devices and a keeper, so a high pin draws only leakage. The
-trim_pin bench, with every pin high and the clock at 1 MS/s, read at most
-5.4 pA into a pin at the four corners, at fast_hot (section 10). Nearly
-all of it flows through the 1 Tohm that the simulator's rshunt puts on the
-pin and its middle node.
+and the 2.5 uA that lifts its gate. The reference current comes on top of
+it. Each trim pin enters through two NMOS pass devices and a keeper, so a
+high pin draws only leakage.
+
+6.2 Power-down
+--------------
+
+With pd high, the macro forces its clock phases into hold, and about 50 ns
+later stops the switch rail, takes iref, the bias lines and the outputs to
+their off levels and cuts every divider from vdd. No device then holds the
+full supply: the control runs on a quarter, half and three quarters of vdd
+from a diode stack, and every off level that would put vdd across one
+device goes through a two-device stack or to a mid-level. The system is
+expected to turn iref off; if it stays on, the macro sinks it to vss.
+
+The table below gives, at each corner, the average current in power-down
+with the clock running at 1 MS/s, summed over vdd, clk, pd, the six trim
+pins (all high) and both inputs (at the common mode), with iref off, and
+the largest current into a high trim pin in operation and in power-down
+(power_down bench, CI run of section 10, extracted core). A differential
+input draws (inp - inn) / 1 Mohm through the top plates' level circuit in
+operation and in power-down alike, which the table leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power-down current (limit 1 uA)
+     - Current into a high trim pin (limit 10 nA)
+{PD_TABLE}
+
+When pd falls, the rail and the bias restart, and a count holds the clock
+in hold, the outputs at vocm and vcmfb at vbn until the second rising clk
+edge after the count's reset ends, about 0.5 us after vddl is back. The
+wakeup bench powers the macro down for 1.25 us, releases pd in the middle
+of a track phase with a +1.6 V differential input, and reads every held
+sample from the first hold edge after pd falls. The first sample within
+5 mV of the input after which every sample stays there came 2.65 us after
+pd fell at every corner (row wakeup, limit 5 us, CI run of section 10); the
+first two samples fall within the count. The curve is in section 8.5.
 
 7 Area
 ======
@@ -561,6 +610,11 @@ names that run in its footer.
 --------------------------
 
 .. image:: ota_core_layout.png
+
+8.5 Wake-up at the four corners
+-------------------------------
+
+.. image:: plots/wakeup.png
 
 9 Model
 =======
@@ -751,10 +805,6 @@ circuits that they ran on.
        5c82e36
      - extracted core, other blocks schematic
      - 5.1
-   * - ``signoff sim`` of the trim_pin bench at the four corners on the
-       circuits and benches of commit 859d3c8
-     - extracted core, other blocks schematic
-     - 6
    * - ``make area`` and ``make layout-plot``
      - schematic device sums and drawn layout
      - 7, 8.4

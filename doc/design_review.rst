@@ -329,7 +329,9 @@ the test that the later work brings, and its parts stand in
        a hold phase, holds it for 2 us and releases it, with iref on, under
        the rows device_stress and device_stress_margin at every corner. The
        planted fault clock_gate_open, in which the clock gate ignores
-       waking, must fail device_stress_margin.
+       waking, must fail device_stress (5.40 V at fast_hot in a
+       ``signoff sim`` of the stress bench on the patched copy, on
+       XMCHG and XMCAS of the input switches, the devices of this finding).
    * - M2
      - Off levels put the full supply across single devices (cascodes with
        their gates at opposite rails, the rail's pass device).

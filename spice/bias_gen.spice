@@ -41,8 +41,8 @@ XMPX2  pcut2  vmid   pcut1  pcut1 sg13_hv_pmos w=10u   l=0.5u        ; 10 mV at 
 XRV1   vcut2  vocm   vss    rhigh w=0.5u l=200u                      ; 0.63 Mohm, 2.6 uA at 3.3 V
 XRV2   vocm   vss    vss    rhigh w=0.5u l=200u                      ; 0.63 Mohm
 XCO    vocm   vss    cap_cmim w=36.5u l=36.5u                        ; 2 pF against cmfb refresh charge
-XMVX1  vcut1  hcut   vdd    vdd   sg13_hv_pmos w=2u    l=0.5u        ; cut in power-down
-XMVX2  vcut2  vmid   vcut1  vcut1 sg13_hv_pmos w=2u    l=0.5u
+XMVX1  vcut1  hcut   vdd    vdd   sg13_hv_pmos w=20u   l=0.5u ng=2   ; cut in power-down, wide so that vocm moves under 1 mV
+XMVX2  vcut2  vmid   vcut1  vcut1 sg13_hv_pmos w=20u   l=0.5u ng=2
 
 * ---- vocm start ------------------------------------------------------------
 * While the macro wakes up, a divider from vddl, 22/24 of vdd, holds vocm and

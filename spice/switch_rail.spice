@@ -11,8 +11,8 @@
 * The feedback divider also sets the 15 uA bleed that defines the drop with the
 * clock stopped.
 XRREFT  rcut2 ref   vss   rhigh w=1u   l=260u                       ; 13 units of 20 um, 5 uA
-XMRX1   rcut1 hcut  vdd   vdd   sg13_hv_pmos w=4u   l=0.5u        ; cut in power-down, 1 mV at 5 uA
-XMRX2   rcut2 vmid  rcut1 rcut1 sg13_hv_pmos w=4u   l=0.5u
+XMRX1   rcut1 hcut  vdd   vdd   sg13_hv_pmos w=40u  l=0.5u ng=4   ; cut in power-down; wide, at 4u they lowered ref by 0.7 % and vddl by 30 mV
+XMRX2   rcut2 vmid  rcut1 rcut1 sg13_hv_pmos w=40u  l=0.5u ng=4
 XRREFB  ref   vss   vss   rhigh w=1u   l=220u                       ; 11 units of 20 um
 XRFBT   sense fb    vss   rhigh w=1u   l=74u                        ; 12 + 12 units, 15 uA bleed
 XRFBB   fb    vss   vss   rhigh w=1u   l=74u

@@ -341,7 +341,40 @@ reference moves, passed at -0.3 V and +0.3 V at every corner and missed at
 -0.6 V at slow_hot (9.9 mV) and at +0.6 V at every corner, where inp runs
 beyond a rail or to within 0.1 V of vdd.
 
-## 6 Set-up and test
+## 6 Power-down
+
+A high level on pd powers the macro down between conversion bursts. The
+system turns iref off in power-down; if it stays on, the macro takes it to
+vss. The control sits in `spice/power_down.spice` and runs on mid-levels of
+vdd, because vddl is at vss in power-down:
+
+- A stack of four diode-connected PMOS devices, each in its own well, sets
+  vq1, vmid and vq3 at a quarter, half and three quarters of vdd, with
+  3 nA at slow_cold and 0.2 uA at fast_hot.
+- pd enters through an NMOS gated by vq3 (pdl) and a 200 kohm, 0.5 pF delay
+  (pdd, about 50 ns).
+- pdl resets the wake-up count at once. Its output waking holds the clock
+  generator's first gate in hold whatever clk does, so each bootstrapped
+  gate discharges through its own hold path.
+- pdd then stops the rail's loop, pulls vddl and iref to vss, the outputs and
+  vcmfb to vss, cuts the dividers from vdd through two-device stacks gated
+  by hcut and vmid, holds vbp at vdd and vbpc near vmid.
+- vgin follows vddl in operation and sits a threshold below vq3 in
+  power-down. It gates the clock and trim pins' pass devices and supplies
+  the trim decoder, so a high pin holds at most vdd - vgin and the
+  decoder's switches keep the trim units' nodes off vdd.
+
+When pd falls, pdd lets the rail and the bias restart. The count's reset
+ends about 0.5 us after vddl is back, and the count then releases the clock
+on the second rising clk edge. Until then the outputs are held at vocm,
+vcmfb at vbn, and a 13.2 kohm divider from vddl starts vocm.
+
+The rows power_down_current, trim_pin_current and wakeup hold these at
+every corner, and the stress bench raises pd in the middle of a track and
+of a hold phase and releases it, with iref on (section 3). The figures of
+the CI run are in section 3 and in the datasheet's section 6.
+
+## 7 Set-up and test
 
 The project needs the tools of the `chip` machine: ngspice 45, KLayout,
 Magic, netgen, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, and
@@ -388,7 +421,7 @@ datasheet.
 exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 --part-offset-mv 3` trims the model. The datasheet gives the exchange.
 
-## 7 CI run time
+## 8 CI run time
 
 The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
 the folder that holds the locked limits, an empty HOME, 8 cores, nothing
