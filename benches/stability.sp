@@ -51,7 +51,11 @@ let value = tran1.vddl_run
 alterparam guess_vddl=$&value
 alterparam clkhigh=0
 alterparam initon=0
-alterparam rheld=1e9
+* The held paths are 100 Mohm. With 1 Gohm, the leakage of the outputs'
+* power-down and wake-up switches at fast_hot, some 10 pA, set the outputs
+* 11.6 mV from the transient; 100 Mohm puts the paths' pole near 6 kHz, far
+* below the crossovers.
+alterparam rheld=1e8
 alterparam vcsp=$&csp
 alterparam vcsn=$&csn
 alterparam vsensep=$&sensep

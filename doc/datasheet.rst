@@ -140,6 +140,11 @@ extracted layout and every other block from its schematic with estimated
 wire loads. Limits are the specification's, except the own rows, whose
 bounds are the datasheet's and are marked so.
 
+The table comes from the CI run of commit e70dc4f, before the power-down
+mode. The rows of the power-down mode, and the figures of the other rows
+with it, come from the CI run of commit 2cebb10 and are in section 6.2 and
+in the README's results.
+
 .. list-table::
    :header-rows: 1
 
@@ -466,7 +471,7 @@ build/trim_population/codes.csv.
 ------------------
 
 The average supply current at 3.3 V, 27 C, typical process and 1 MS/s is
-{SUPPLY} mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
+0.377 mA with a 3.0 Vpp input at 453.125 kHz, against the 0.8 mA limit.
 Of it, about 43 uA runs in the top plates' level: the follower's 40 uA sink
 and the 2.5 uA that lifts its gate. The reference current comes on top of
 it. Each trim pin enters through two NMOS pass devices and a keeper, so a
@@ -497,7 +502,18 @@ operation and in power-down alike, which the table leaves out.
    * - Corner
      - Power-down current (limit 1 uA)
      - Current into a high trim pin (limit 10 nA)
-{PD_TABLE}
+   * - tt
+     - 0.147 uA
+     - 9.1 pA
+   * - slow_cold
+     - 0.066 uA
+     - 7.3 pA
+   * - slow_hot
+     - 0.295 uA
+     - 7.6 pA
+   * - fast_hot
+     - 0.475 uA
+     - 6.8 pA
 
 When pd falls, the rail and the bias restart, and a count holds the clock
 in hold, the outputs at vocm and vcmfb at vbn until the second rising clk
@@ -589,7 +605,8 @@ of the macro. Its size is set by the rail's ripple budget.
 
 Each plot below is drawn by ``make datasheet-plots`` (``fujeta.datasheet_plots``)
 from the output folders of the CI run of commit 6950437 (section 10), and
-names that run in its footer.
+names that run in its footer, except the wake-up of section 8.5, drawn by
+the same module from the CI run of commit 2cebb10.
 
 8.1 Held-output spectrum at tt
 ------------------------------
@@ -805,6 +822,12 @@ circuits that they ran on.
        5c82e36
      - extracted core, other blocks schematic
      - 5.1
+   * - ``.ci/run`` on a fresh clone of commit 2cebb10, 2026-12-26, with the
+       power-down mode and trapezoidal integration, which ended in SIGNOFF
+       ERROR on the stability and SFDR benches at slow_cold (README,
+       section 3)
+     - extracted core, other blocks schematic
+     - 4 (power-down rows), 6, 8.5
    * - ``make area`` and ``make layout-plot``
      - schematic device sums and drawn layout
      - 7, 8.4

@@ -587,8 +587,38 @@ run that made them.
       trim cascodes XMC0 to XMC4, 0.75 us after pd fell.
    4. XMSU 10u/1u, to lift vbnc faster: 3.579 V, the same devices.
 
-   The specification's 3.6 V of device_stress is met at every corner, and
-   the other corners stay at or under 3.34 V. A fix would hold vbpc at a
+   The stress_pd bench, which raises pd in the track phase of a +1.6 V
+   sample and ends 0.85 us later, found the same devices at 3.55 V at
+   fast_hot as the bias turns off on entry. The specification's 3.6 V of
+   device_stress is met at every corner, and the other corners stay at or
+   under 3.34 V. A fix would hold vbpc at a
    mid-level, with XRP cut, until the bias current flows, so that the
    cascodes conduct and split the supply with their sources. It is not
    built, and the row stands in signoff/pending with its figure.
+
+9.9 vddl 30 mV low from the reference divider's cut
+   The cut on top of the rail's reference divider, two PMOS devices of
+   4u/0.5u in series with its 0.34 Mohm, lowered ref by 0.7 %. vddl sat
+   30 mV lower, and the rail bench's largest drop at fast_hot came to
+   0.365 V against the 0.35 V of rail_drop_high (the CI run of commit
+   7ae1afd, stopped before its end, and ``signoff sim``). The cut devices are
+   now 40u wide (20u on the vocm divider), and the drop at fast_hot is
+   0.294 to 0.333 V (``signoff sim`` of the rail bench).
+
+9.10 The stability bench's hold operating point 11.6 mV off at fast_hot
+   The stability bench solves its hold operating point with each
+   charge-held node tied through 1 Gohm to the level of its transient. With
+   the outputs' power-down and wake-up switches in place, their leakage at
+   fast_hot, some 10 pA, lifted both outputs 11.6 mV above the transient
+   through those paths, past the bench's own 10 mV check, so the phase
+   margins had no value (``signoff sim``, extracted core). At slow_cold the
+   same check failed in the CI runs of commits 7ae1afd and 2cebb10, and
+   passed in later runs. The stability bench now ties them through
+   100 Mohm, which puts their pole near 6 kHz, far below the crossovers.
+
+9.11 Trapezoidal integration stopped the SFDR record at slow_cold
+   Trapezoidal integration ran the function bench at tt in 25 % less time
+   with the same held error, and took 34 minutes for the rows in the CI run
+   of commit 2cebb10. There the differential SFDR record at slow_cold
+   stopped at 0.6 us with "timestep too small", where gear had given
+   106.5 dB in the CI run of commit 7ae1afd. The rows run with gear again.

@@ -48,13 +48,10 @@ XMVX2  vcut2  vmid   vcut1  vcut1 sg13_hv_pmos w=20u   l=0.5u ng=2
 * While the macro wakes up, a divider from vddl, 22/24 of vdd, holds vocm and
 * the outputs tied to it within a few tens of mV against the OTA's
 * common-mode current, and draws 0.23 mA for those two periods.
-* The switches sit between the resistors and vocm, so that no node floats
-* while they are off: with floating resistor ends ngspice's operating point
-* failed to converge (failure note 9.6).
-XRF1   vddl   ftop   vss    rppd  w=1u   l=22.5u                     ; 6 kohm, 10 of the 22 units
-XMFU   vocm   wakingb ftop  vddl  sg13_hv_pmos w=16u   l=0.5u ng=2   ; about 0.2 kohm, 3 % of its arm like XMFD
-XMFD   vocm   waking fbot   vss   sg13_hv_nmos w=8u    l=0.6u ng=2
-XRF2   fbot   vss    vss    rppd  w=1u   l=27u                       ; 7.2 kohm, 12 units
+XMFU   ftop   wakingb vddl  vddl  sg13_hv_pmos w=16u   l=0.5u ng=2   ; about 0.2 kohm, 3 % of its arm like XMFD
+XRF1   ftop   vocm   vss    rppd  w=1u   l=22.5u                     ; 6 kohm, 10 of the 22 units
+XRF2   vocm   fbot   vss    rppd  w=1u   l=27u                       ; 7.2 kohm, 12 units
+XMFD   fbot   waking vss    vss   sg13_hv_nmos w=8u    l=0.6u ng=2
 
 * ---- power-down ------------------------------------------------------------
 * iref is taken to vss, vbp to vdd and vbpc to vmid, so that no current flows

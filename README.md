@@ -138,13 +138,12 @@ periodic noise analysis.
 
 Run: `signoff run` on signoff/ota_core.toml and on signoff/fujeta.toml,
 called by `make test` in `.ci/run` on a fresh clone of commit e70dc4f,
-2026-12-26 (the layout and model of this README's commit are the same, and
-its trim pins' input stage and benches' start are newer, as the end of this
-section gives). The earlier CI run of commit 6950437, before the
-previous-sample array was moved into one include file, gave every row the
-same figure. "tt" is the typical corner at 3.3 V and 27 C; "worst" is the
-worst of the four corners tt, slow_cold, slow_hot and fast_hot of the
-specification, where the row runs at all four.
+2026-12-26, before the power-down mode. The circuits have since gained the
+power-down devices, the trim pins' pass devices and the benches' start
+switches, and the table after this one gives the figures of the CI run of
+commit 2cebb10 with them. "tt" is the typical corner at 3.3 V and 27 C;
+"worst" is the worst of the four corners tt, slow_cold, slow_hot and
+fast_hot of the specification, where the row runs at all four.
 
 | Figure | Limit | View | tt | Worst (corner) |
 |---|---|---|---|---|
@@ -212,33 +211,36 @@ trim-code test, the swapped trim select lines by the trim_step row, the
 top-plate level tied to inn alone by the previous_single_low row, and the
 layout fault by LVS.
 
-After that run each trim pin's rhigh divider gave way to two NMOS pass
-devices and a keeper (failure note 4.9), and the benches' start switches
-gained the trim decoder's inputs. The benches that these changes touch were
-run again with `signoff sim` on the circuits and benches of commit 859d3c8
-and on commit 312840c, whose circuits and benches are those of the CI run,
-with the same extracted core. The figures of both are listed below. No
-other row was run again.
+The CI run of commit 2cebb10 (`.ci/run` on a fresh clone, 2026-12-26)
+ran every row with the power-down mode. It used trapezoidal integration,
+which the present commit drops again, and ended in SIGNOFF ERROR: the
+stability bench's hold operating point at slow_cold lay more than 10 mV
+from its transient, the differential SFDR record at slow_cold stopped with
+"timestep too small", and device_stress_margin missed at fast_hot (pending,
+failure log note 9.8). The stability bench failed the same way in the
+stopped CI run of commit 7ae1afd, with gear integration, where that SFDR
+record gave 106.5 dB. Its other figures, all on the extracted core, are
+below. The other rows' figures came within 0.05 mV of held or settling
+error, 0.3 dB of SFDR and 0.3 uV of noise of those in the table above
+(read from the run's values.csv).
 
-| Figure | Bench and corner | Commit 312840c | Commit 859d3c8 |
+| Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| held error, full-scale staircase | function, tt, slow_cold, slow_hot, fast_hot | 0.625, 0.521, 0.671, 0.911 mV | 0.625, 0.521, 0.671, 0.912 mV |
-| held error, single-ended 2.8 Vpp staircase | function, tt, slow_cold, slow_hot, fast_hot | 0.428, 0.345, 0.476, 0.666 mV | 0.417, 0.347, 0.476, 0.666 mV |
-| trim step and span, no mismatch | trim_step, tt | 0.820 mV, 52.0 mV | 0.820 mV, 52.0 mV |
-| offset before trim, 20 mismatch samples | trim, tt | -3.65 to +5.65 mV | -3.76 to +5.81 mV |
-| offset after the trim search | trim, tt | 0.001 to 0.402 mV | 0.015 to 0.411 mV |
-| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | trim, tt | 0.151 to 1.757 mV | 0.208 to 1.738 mV |
-| trim code distance from the nearer end | trim, tt | 25 to 31 codes | 25 to 31 codes |
-| trim step from each search | trim, tt | 0.798 to 0.845 mV | 0.798 to 0.845 mV |
-| largest current into a high trim pin, code 63 (no row yet) | trim_pin, tt, slow_cold, slow_hot, fast_hot | | 4.7, 4.2, 4.4, 5.4 pA |
-
-A sample's offset before trim moved by at most 0.16 mV between the two
-commits, with either sign. The trim_pin figure is nearly all the current of
-the 1 Tohm that rshunt puts on the pin and on its middle node. Commit
-859d3c8 also gave the CI run's figures, to the digits of the results table
-above, for the stability and rail_loop benches at tt and slow_cold, the
-stress bench at tt and fast_hot, the noise bench at tt and the startup
-bench at tt and slow_cold.
+| current in power-down, clock running, vdd and every input pin but iref (own row power_down_current) | at most 1 uA | 0.147 uA | 0.475 uA (fast_hot) |
+| current into a high trim pin, in operation and in power-down (own row trim_pin_current) | at most 10 nA | 0.009 nA | 0.009 nA (tt) |
+| wake-up, pd falling to the first good held sample, +1.6 V input (own row wakeup) | at most 5 us | 2.65 us | 2.65 us at every corner |
+| device stress through pd rising in track (own row power_down_entry_stress) | at most 3.6 V | 3.264 V | 3.550 V (fast_hot, trim cascode XMC1) |
+| device stress, stress bench with pd in track and hold | at most 3.6 V, and 3.5 V (own row device_stress_margin) | 3.289 V | 3.578 V (fast_hot, trim cascode XMC1, drain-source, 0.75 us after pd falls) |
+| start-up, 90 % supply to the first sample that stays within 5 mV | at most 20 us | 1.0 us (ready at 10.0005 us) | 2.0 us (slow_cold) |
+| held error, full-scale staircase | at most 5 mV | 0.624 mV | 0.908 mV (fast_hot) |
+| phase margin, differential and common-mode hold loops | at least 60 deg | 81.4, 88.4 deg | no value at slow_cold; 81.5, 88.4 deg (fast_hot) |
+| SFDR, 64-sample record, 3.0 Vpp | at least 66 dB | 107.6 dB | no value at slow_cold; 102.6 dB (fast_hot) |
+| average supply current at 1 MS/s | at most 0.8 mA | 0.377 mA | tt only |
+| vdd - vddl (own rows rail_drop_low and rail_drop_high) | 0.2 to 0.35 V | 0.277 to 0.310 V | 0.247 V (slow_hot) to 0.333 V (fast_hot) |
+| switch_rail phase margin, stopped and running (own rows) | at least 60 deg | 83.7, 81.0 deg | 81.1, 76.5 deg (slow_cold) |
+| offset after the trim search, 20 mismatch samples | at most 0.6 mV | 0.075 to 0.471 mV | tt only |
+| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | 0.205 to 1.689 mV | tt only |
+| model against transistors on the SFDR record | at most 1 mV | 0.012 mV | tt only |
 
 ## 4 Crossing corners
 
@@ -423,40 +425,37 @@ exchange, and `python3 -m fujeta.trim --model model/params/tt.txt
 
 ## 8 CI run time
 
-The CI run named in section 3 (`.ci/run` in a fresh clone beside a copy of
-the folder that holds the locked limits, an empty HOME, 8 cores, nothing
-else running) took 23 minutes 53 seconds from start to end, against a
-target of 24 minutes. Its test command, `make test`, took 1428 s. Of that,
-the Python tests took 21 s, `signoff run` on signoff/ota_core.toml 45 s on
-its checks and faults after drawing and extracting the core, and on
-signoff/fujeta.toml 1271 s on the rows and 91 s on the planted faults.
+The power-down mode made CI far longer than its 24-minute target, and
+that target is not met. In the CI run of commit 2cebb10 (`.ci/run` in a
+fresh clone beside a copy of the folder that holds the locked limits, an
+empty HOME, 8 cores, nothing else running at its start), `signoff run` on
+signoff/fujeta.toml took 2028 s on its rows alone, 34 minutes, against
+1271 s in the CI run of commit e70dc4f, and that run used trapezoidal
+integration. The CI run of commit 7ae1afd, with gear integration, had
+not finished the rows after 44 minutes and was stopped.
 
-The file times of its 127 run folders give 10,068 s of simulation in all,
-1,258 s when spread over 8 cores, so the rows ran close to fully packed.
-The longest runs were the twelve SFDR records (76 us of simulated time at
-the four corners: differential, and single-ended and differential with
-the previous-sample array), 304 to 341 s each, and the model bench at tt,
-325 s, most of it its own 76 us record. The 56 array runs took 2,389 s in
-all (43 s each on average), and the 20 trim samples 1,311 s (66 s each).
+Each run of the macro is now about 1.7 times as long: the function bench at
+tt took 127 s against 73 s for the circuits of commit 312840c, both
+`signoff sim` in turn on the same machine. The transient took the same
+number of time points (about 11,300) and iterations, so the time goes into
+evaluating the added devices, and with the power-down block replaced by
+ideal sources the same deck took 84 s against 108 s beside it. The new
+benches power_down, wakeup and stress_pd add twelve runs of 35 to 70 s
+each (`signoff sim`), and the stress bench now simulates 16.85 us in
+place of 8.1 us.
 
-The same machine's time varies between runs. The CI run of commit 6950437,
-with the same rows and figures, took 22 minutes 11 seconds, and its runs
-took 9,405 s, 7 % less, run for run. A run of commit c09fe8c in between
-took 27 minutes 40 seconds, with each kind of run 1.2 to 1.4 times as long
-as in the run of 6950437, and failed the model_agreement row (failure log,
-note 5.11).
+The time was sought in the longest runs without dropping a row, a corner
+or a sample. Measured side by side against the bench before each change:
 
-The previous step's CI run (commit 9d4517c, 91 run folders, 9,878 s)
-took 23 minutes 41 seconds. This step added 28 array runs, 4 SFDR records
-and a planted fault, and found the time in two places without dropping a
-row, a corner or a sample. Each trim reading now takes one clock period in
-place of three, 400 ns after the first hold edge: a copy of the bench that
-also read the third hold edge found the two readings within 5.3 uV over
-60 readings of six samples (`signoff sim` at tt), and a sample took 57 to
-66 s against 149 s. The SFDR records run in twelve samples in place of sixteen,
-with vcmfb started 14 mV below vbn, near where it settles, and the record's
-start judged against each run-in sample's twin 64 samples later (failure
-log, note 8.7). Each transient deck keeps the largest internal step of
-5 ns (10 ns for the array bench) of failure note 8.2, and the single-ended
-record is listed first among the own rows, so that it starts beside the
-locked rows' records.
+| Change | Runs | Time | Figures | Kept |
+|---|---|---|---|---|
+| trim readings save only outp and outn | trim, tt, two samples | 121.4 s against 118.8 s | every reading to the last digit | yes |
+| KLU solver in the array and trim decks | 14 array runs and 20 trim samples at tt | 5 % and 6 % less | held errors unchanged, readings within 0.011 uV | no, not run on the present circuits |
+| KLU solver for every bench | tt | | noise row without a value, rail_loop without an operating point | no |
+| trapezoidal integration | function at tt; the CI run of 2cebb10 | 25 % less | held error unchanged; in CI the SFDR record at slow_cold stopped | no |
+| largest step 10 or 20 ns in the SFDR record | tt, slow_hot | 5 to 9 % less | stopped with "timestep too small" | no |
+| reltol 1e-3, chgtol 1e-13 | SFDR record, 20 us | 31 to 43 % less | held samples moved 4.5 to 14.5 uV | no |
+| SFDR run-in of 10 samples in place of 12 | recorded records | 2.6 % | differential SFDR at tt 0.15 dB lower | no |
+
+The figure stands in signoff/pending. What is left to try is fewer device
+evaluations in each run of the macro.
