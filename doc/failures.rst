@@ -551,9 +551,10 @@ run that made them.
    the logic that gated iref's pull-down, and the vocm start divider, whose
    resistor ends floated between its off switches. Any one of them kept the
    homotopies from converging, and the outcome flipped with small changes
-   elsewhere. The first was replaced by a follower from vq3, the second by
-   pdd itself, and the divider's switches now sit between its resistors and
-   vocm. The start switches of harness.inc also tie the block's outputs and
+   elsewhere. The first was replaced by a follower from vq3 and the second
+   by pdd itself. A divider with its switches between its resistors and
+   vocm was tried and dropped again, as the stability bench then missed its
+   own operating-point check at slow_cold (note 9.10). The start switches of harness.inc also tie the block's outputs and
    internal state to their operating levels, which made the direct solution
    converge in every run of the function, power_down, wakeup and stress
    benches at the four corners (``signoff sim``); loop.inc keeps those
