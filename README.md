@@ -217,7 +217,8 @@ which the present commit drops again, and ended in SIGNOFF ERROR: the
 stability bench's hold operating point at slow_cold lay more than 10 mV
 from its transient, the differential SFDR record at slow_cold stopped with
 "timestep too small", and device_stress_margin missed at fast_hot (pending,
-failure log note 9.8). The stability bench failed the same way in the
+failure log note 9.8). Its five planted faults were all caught, the
+power-down fault clock_gate_open by power_down_entry_stress. The stability bench failed the same way in the
 stopped CI run of commit 7ae1afd, with gear integration, where that SFDR
 record gave 106.5 dB. Its other figures, all on the extracted core, are
 below. The other rows' figures came within 0.05 mV of held or settling
@@ -429,10 +430,11 @@ The power-down mode made CI far longer than its 24-minute target, and
 that target is not met. In the CI run of commit 2cebb10 (`.ci/run` in a
 fresh clone beside a copy of the folder that holds the locked limits, an
 empty HOME, 8 cores, nothing else running at its start), `signoff run` on
-signoff/fujeta.toml took 2028 s on its rows alone, 34 minutes, against
-1271 s in the CI run of commit e70dc4f, and that run used trapezoidal
-integration. The CI run of commit 7ae1afd, with gear integration, had
-not finished the rows after 44 minutes and was stopped.
+signoff/fujeta.toml took 2028 s on its rows, against 1271 s in the CI run
+of commit e70dc4f, and 316 s on its five planted faults, against 91 s. The
+whole run took 40 minutes 30 seconds, and it used trapezoidal integration.
+The CI run of commit 7ae1afd, with gear integration, had not finished the
+rows after 44 minutes and was stopped.
 
 Each run of the macro is now about 1.7 times as long: the function bench at
 tt took 127 s against 73 s for the circuits of commit 312840c, both
