@@ -824,7 +824,7 @@ circuits that they ran on.
      - 5.1
    * - ``.ci/run`` on a fresh clone of commit 2cebb10, 2026-12-26, with the
        power-down mode and trapezoidal integration, which ended in SIGNOFF
-       ERROR on the stability and SFDR benches at slow_cold (README,
+       FAIL on the stability and SFDR benches at slow_cold (README,
        section 3)
      - extracted core, other blocks schematic
      - 4 (power-down rows), 6, 8.5

@@ -213,7 +213,7 @@ layout fault by LVS.
 
 The CI run of commit 2cebb10 (`.ci/run` on a fresh clone, 2026-12-26)
 ran every row with the power-down mode. It used trapezoidal integration,
-which the present commit drops again, and ended in SIGNOFF ERROR: the
+which the present commit drops again, and ended in SIGNOFF FAIL, its spec check in error: the
 stability bench's hold operating point at slow_cold lay more than 10 mV
 from its transient, the differential SFDR record at slow_cold stopped with
 "timestep too small", and device_stress_margin missed at fast_hot (pending,
