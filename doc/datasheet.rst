@@ -675,11 +675,11 @@ scale, the aperture delay from two 4 mV/ns ramps through zero at the hold
 edge, the settling time constant from the time at which a full-scale step
 stays within 1 % of its final value, the trim step from codes 16 and
 48, and the wake-up time from the wake_us that the wakeup bench prints.
-The values are listed below, from ``make model-params`` run once at
-commit 5c82e36 (``signoff sim`` of the model bench at the four corners). The specification holds the agreement at tt only, where CI
-measures it again. The other corners' agreement comes from that one run.
-The files listed hold no wake-up time yet, and the model refuses them
-until ``make model-params`` writes them again.
+The values are listed below, from ``signoff sim`` of the model bench at
+the four corners on the circuits of commit 16b6fbf, written by
+``fujeta.model_params`` as ``make model-params`` does. The specification
+holds the agreement at tt only, where CI measures it again. The other
+corners' agreement comes from that one run.
 
 .. list-table::
    :header-rows: 1
@@ -690,14 +690,14 @@ until ``make model-params`` writes them again.
      - slow_hot
      - fast_hot
    * - gain (V/V)
-     - 0.999634
+     - 0.999635
      - 0.999702
-     - 0.999622
-     - 0.999471
+     - 0.999623
+     - 0.999472
    * - cubic term (1/V2)
-     - -8.5e-6
+     - -8.4e-6
      - -9.8e-6
-     - -14.8e-6
+     - -15.4e-6
      - -14.2e-6
    * - offset (mV)
      - 0.005
@@ -705,28 +705,34 @@ until ``make model-params`` writes them again.
      - 0.004
      - 0.006
    * - settling time constant (ns)
-     - 12.10
-     - 12.69
-     - 14.14
-     - 11.75
+     - 12.20
+     - 12.80
+     - 14.30
+     - 11.84
    * - trim step (mV)
      - 0.820
      - 0.715
      - 1.010
      - 1.007
    * - aperture delay (ns)
-     - -0.482
-     - -0.396
-     - -0.568
-     - -0.541
+     - -0.135
+     - -0.034
+     - -0.034
+     - -0.172
+   * - wake-up time (us)
+     - 2.65
+     - 2.65
+     - 2.65
+     - 2.65
    * - largest difference from the transistors on the SFDR record (mV)
+     - 0.012
      - 0.011
-     - 0.010
-     - 0.019
-     - 0.014
+     - 0.020
+     - 0.013
 
-The aperture delay is negative: the sample reflects the input about
-0.4 to 0.6 ns before the clock pin's 50 % point, because the bottom plate lags
+The aperture delay is negative: the sample reflects the input 0.03 to
+0.17 ns before the clock pin's 50 % point (0.4 to 0.6 ns before the clock
+gate of the power-down mode added two inverters to the clock path), because the bottom plate lags
 the input through the source and the bootstrapped switch by more than the
 top-plate switch opens late. The time constant is an equivalent one. The
 transistor output slews first and settles linearly later, and the model's
@@ -757,14 +763,14 @@ below.
      - SFDR, 1,024 samples at 463/1024 MHz
      - INL, 256 levels
    * - tt
-     - 106.4 dB
-     - 0.014 mV (0.018 LSB)
+     - 106.5 dB
+     - 0.014 mV (0.017 LSB)
    * - slow_cold
      - 105.2 dB
      - 0.016 mV (0.020 LSB)
    * - slow_hot
-     - 101.6 dB
-     - 0.024 mV (0.031 LSB)
+     - 101.3 dB
+     - 0.025 mV (0.032 LSB)
    * - fast_hot
      - 102.0 dB
      - 0.023 mV (0.029 LSB)
@@ -805,8 +811,9 @@ circuits that they ran on.
        against the input common mode
      - extracted core, other blocks schematic
      - 3, 4
-   * - ``make model-params``, ``signoff sim`` of the model bench at the four
-       corners at commit 5c82e36
+   * - ``signoff sim`` of the model bench at the four corners on the
+       circuits of commit 16b6fbf, written into model/params by
+       ``fujeta.model_params``
      - extracted core, other blocks schematic
      - 9.2
    * - ``make model-records`` on the parameter files of 9.2
