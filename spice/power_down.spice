@@ -8,8 +8,9 @@
 .subckt power_down vdd vss vddl pd clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb
 
 * ---- mid-levels -------------------------------------------------------------
-* Four diodes, each in its own well, share vdd evenly: 3 nA at slow_cold,
-* 0.2 uA at fast_hot. Only gates and leakage load the taps.
+* Four diodes, each in its own well, share vdd evenly: 2 nA at slow_cold,
+* 0.18 uA at fast_hot (ngspice op of the stack alone). Only gates and
+* leakage load the taps.
 XMK3   vq3    vq3    vdd    vdd    sg13_hv_pmos w=1u   l=10u         ; long, the stack is the largest current left in power-down
 XMK2   vmid   vmid   vq3    vq3    sg13_hv_pmos w=1u   l=10u
 XMK1   vq1    vq1    vmid   vmid   sg13_hv_pmos w=1u   l=10u

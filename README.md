@@ -353,7 +353,7 @@ vdd, because vddl is at vss in power-down:
 
 - A stack of four diode-connected PMOS devices, each in its own well, sets
   vq1, vmid and vq3 at a quarter, half and three quarters of vdd, with
-  3 nA at slow_cold and 0.2 uA at fast_hot.
+  2 nA at slow_cold and 0.18 uA at fast_hot (ngspice op of the stack alone).
 - pd enters through an NMOS gated by vq3 (pdl) and a 200 kohm, 0.5 pF delay
   (pdd, about 50 ns).
 - pdl resets the wake-up count at once. Its output waking holds the clock
