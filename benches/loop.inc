@@ -58,6 +58,9 @@ Sinitn   outn     initv    initc 0  swinit
 Sinittp  tp       xsampler.lev  initc 0  swinit
 Sinittn  tn       xsampler.lev  initc 0  swinit
 Sinitfb  vcmfb    vbn      initc 0  swinit
+* The power-down control's levels and state are tied as in harness.inc,
+* through initd, so that every operating point has them; hcut alone follows
+* initc, as its tied level is only near its own.
 Vinitq1  initq1   0        {vdd/4}
 Vinitm   initm    0        {vdd/2}
 Vinitq3  initq3   0        {3*vdd/4}
