@@ -218,7 +218,13 @@ stability bench's hold operating point at slow_cold lay more than 10 mV
 from its transient, the differential SFDR record at slow_cold stopped with
 "timestep too small", and device_stress_margin missed at fast_hot (pending,
 failure log note 9.8). Its five planted faults were all caught, the
-power-down fault clock_gate_open by power_down_entry_stress. The stability bench failed the same way in the
+power-down fault clock_gate_open by power_down_entry_stress. After that
+run the commit returned to gear integration and gave the stability bench
+100 Mohm held paths (failure log, notes 9.10 and 9.11). `signoff sim` on
+these circuits then gave phase margins of 81.4 and 88.4 deg at tt and at
+least 80.7 and 88.4 deg at every corner, 106.6 dB for the differential
+SFDR record at slow_cold (78.8 dB single-ended) and 147.5 uV of noise at
+fast_hot. The whole configuration has not been run in CI at this commit. The stability bench failed the same way in the
 stopped CI run of commit 7ae1afd, with gear integration, where that SFDR
 record gave 106.5 dB. Its other figures, all on the extracted core, are
 below. The other rows' figures came within 0.05 mV of held or settling
