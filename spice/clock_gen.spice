@@ -8,7 +8,8 @@
 * clk swings to vdd, above vddl. It enters through NMOS pass devices, because
 * an inverter driven from clk directly sees vdd plus the coupled undershoot of
 * its output, over 3.6 V at 3.6 V supply. In power-down vddl is at vss and
-* vgin at vmid, so the first device keeps the pin's vdd off the second one.
+* vgin a threshold below vq3, so the first device keeps the pin's vdd off the
+* second one.
 XMINPA  clk   vgin  cmid  vss   sg13_hv_nmos w=4u   l=0.6u        ; twice the width, two in series
 XMINPS  cmid  vddl  clkin vss   sg13_hv_nmos w=4u   l=0.6u        ; passes up to vddl - Vt, input load about 20 fF
 XMINKP  clkin clkinb vddl vddl  sg13_hv_pmos w=0.5u l=1u          ; weak keeper restores clkin to vddl
