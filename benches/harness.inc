@@ -68,9 +68,9 @@ Binitfb xdut.vcmfb  0          I=v(initc)*(v(xdut.vcmfb) - v(xdut.vbn) - fbstart
 * The power-down control starts at its operating levels through the same
 * switches: the stack's taps at vdd/4, vdd/2 and 3vdd/4, vgin, wakingb and
 * rstb at vddl, run at vmid, pdd, pdl and waking at 0, hcut near its
-* level, and the wake-up count's latches set. Without them ngspice's DC
-* homotopies failed at every corner, and its pseudo-transient fallback at
-* slow_cold (failure note 9.6).
+* level, pdhb at vdd, and the wake-up count's latches set. Without them
+* ngspice's DC homotopies failed at every corner, and its pseudo-transient
+* fallback at slow_cold (failure note 9.6).
 Vinitq1 initq1   0        {vdd/4}
 Vinitm  initm    0        {vdd/2}
 Vinitq3 initq3   0        {3*vdd/4}
@@ -80,6 +80,7 @@ Sinitm  xdut.vmid     initm      initc 0  swinit
 Sinitq3 xdut.vq3      initq3     initc 0  swinit
 Sinitgi xdut.vgin     xdut.vddl  initc 0  swinit
 Sinith  xdut.hcut     inith      initc 0  swinit
+Sinitpb xdut.pdhb     vdd        initc 0  swinit
 Sinitru xdut.run      initm      initc 0  swinit
 Sinitpd xdut.pdd      0          initc 0  swinit
 Sinitpl xdut.xpd.pdl  0          initc 0  swinit

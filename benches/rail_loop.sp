@@ -34,10 +34,10 @@ Rinn     sign     inn      100
 Vt5      trim5    0        {vdd}
 
 * ---- macro with the rail opened at sense ------------------------------------
-XPD      vdd 0 vddl 0 clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
+XPD      vdd 0 vddl 0 clkr clkinb vmid vq3 vgin pdd run hcut pdhb waking wakingb  power_down
 XRAIL    vdd 0 rail sense vmid vq3 pdd run hcut  switch_rail
 XCLOCK   vddl 0 clk vgin wakingb clkr clkinb p1eb p1 p1b p2 p2b  clock_gen
-XBIAS    vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
+XBIAS    vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut pdhb waking wakingb  bias_gen
 XOTA     vdd 0 tn tp outp outn vcmfb vbp vbpc vbn vbnc
 +        selp0 selp1 selp2 selp3 selp4 seln0 seln1 seln2 seln3 seln4
 +        dump0 dump1 dump2 dump3 dump4 selx dumpx  ota_core
@@ -77,6 +77,7 @@ Sinitm   vmid     initm    initc 0  swinit
 Sinitq3  vq3      initq3   initc 0  swinit
 Sinitgi  vgin     vddl     initc 0  swinit
 Sinith   hcut     inith    initc 0  swinit
+Sinitpb  pdhb     vdd      initc 0  swinit
 Sinitru  run      initm    initc 0  swinit
 Sinitpd  pdd      0        initc 0  swinit
 Sinitpl  xpd.pdl  0        initc 0  swinit

@@ -2,7 +2,7 @@
 * bias_gen.spice                     cascode bias lines and vocm
 * ----------------------------------------------------------------------------
 
-.subckt bias_gen vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb
+.subckt bias_gen vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut pdhb waking wakingb
 
 * ---- reference diode -------------------------------------------------------
 XMRC   iref   vbnc   nref   vss   sg13_hv_nmos w=9.6u  l=1.2u ng=2   ; folding cascode at 10/75, same drain voltage
@@ -25,7 +25,8 @@ XRN    nrn    vss    vss    rppd  w=0.5u l=65u                       ; 0.34 V at
 
 * ---- vbp -------------------------------------------------------------------
 XMN2   nn2    vbn    vss    vss   sg13_hv_nmos w=25.6u l=3u   ng=4   ; folding quarter at 10/31.25
-XMN2C  vbp    vbnc   nn2    vss   sg13_hv_nmos w=9.6u  l=1.2u ng=2   ; folding cascode at 10/75
+XMN2C  nn2k   vbnc   nn2    vss   sg13_hv_nmos w=9.6u  l=1.2u ng=2   ; folding cascode at 10/75
+XMN2K  vbp    vq3    nn2k   vss   sg13_hv_nmos w=4u    l=0.6u        ; keeps XMN2C's drain at vq3 - Vt once vbp is lifted to vdd
 XMPR   npr    vbp    vdd    vdd   sg13_hv_pmos w=25.6u l=1u   ng=16  ; 16 trim units, diode through the cascode
 XMPRC  vbp    vbpc   npr    vdd   sg13_hv_pmos w=25.6u l=1u   ng=16  ; 16 cascode units
 
@@ -62,6 +63,7 @@ XMFD   fbot   waking vss    vss   sg13_hv_nmos w=8u    l=0.6u ng=2
 * let go together when pdd falls.
 XMPDI  iref   pdd    vss    vss   sg13_hv_nmos w=2u    l=0.6u        ; takes the system's 10 uA if it stays on
 XMPDP  vbp    vq3    hcut   vdd   sg13_hv_pmos w=2u    l=0.5u        ; from hcut, which is vdd only in power-down; off in operation, where vbp sits near vq3
+XMPDF  vbp    pdhb   vdd    vdd   sg13_hv_pmos w=10u   l=0.5u        ; lifts vbp within nanoseconds of pd, before vbn falls
 XMPDC  vbpc   vgin   vmid   vbpc  sg13_hv_pmos w=0.5u  l=10u         ; vbpc to vmid + Vt, weak so the bias lines cannot pull vmid
 
 * ---- wire loads ------------------------------------------------------------

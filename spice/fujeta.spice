@@ -14,10 +14,10 @@
 .subckt fujeta vdd vss inp inn outp outn clk iref pd trim0 trim1 trim2 trim3 trim4 trim5
 
 * ---- supplies, clocks and bias ----------------------------------------------
-XPD      vdd vss vddl pd clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb  power_down
+XPD      vdd vss vddl pd clkr clkinb vmid vq3 vgin pdd run hcut pdhb waking wakingb  power_down
 XRAIL    vdd vss vddl vddl vmid vq3 pdd run hcut  switch_rail
 XCLOCK   vddl vss clk vgin wakingb clkr clkinb p1eb p1 p1b p2 p2b  clock_gen
-XBIAS    vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
+XBIAS    vdd vss vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut pdhb waking wakingb  bias_gen
 
 * ---- hold amplifier with its trim cells -------------------------------------
 * The decoder runs on vgin, so in power-down its switches stay set, a

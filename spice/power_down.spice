@@ -5,7 +5,7 @@
 * mid-levels of vdd (vq1, vmid, vq3) from a diode stack, and switches off
 * nothing that would leave vdd across one device.
 
-.subckt power_down vdd vss vddl pd clkr clkinb vmid vq3 vgin pdd run hcut waking wakingb
+.subckt power_down vdd vss vddl pd clkr clkinb vmid vq3 vgin pdd run hcut pdhb waking wakingb
 
 * ---- mid-levels -------------------------------------------------------------
 * Four diodes, each in its own well, share vdd evenly: 2 nA at slow_cold,
@@ -41,6 +41,16 @@ XMHUP  hcut   vmid   vdd    vdd    sg13_hv_pmos w=0.5u l=20u         ; about 1 u
 XMHCL  hcut   vq1    hmid   hcut   sg13_hv_pmos w=2u   l=0.5u        ; clamp, hcut stays above vq1 + Vt
 XMHCA  hmid   vmid   hlow   vss    sg13_hv_nmos w=2u   l=0.6u        ; cascode, hlow stays below vmid - Vt
 XMHCB  hlow   run    vss    vss    sg13_hv_nmos w=2u   l=0.6u
+
+* ---- bias cut level -----------------------------------------------------------
+* pdhb sits at vdd in operation and falls to a threshold above vq1 as soon as
+* pd rises, ahead of pdd, so that vbp lifts the PMOS current sources off
+* before the NMOS bias lines fall. Its pull-up is gated by hcut, so it is off
+* in power-down and lets pdhb rise only when the bias is released.
+XMQUP  pdhb   hcut   vdd    vdd    sg13_hv_pmos w=0.5u l=4u          ; weak, loses to the pull-down until hcut has risen
+XMQCL  pdhb   vq1    qmid   pdhb   sg13_hv_pmos w=2u   l=0.5u        ; clamp, pdhb stays above vq1 + Vt
+XMQCA  qmid   vmid   qlow   vss    sg13_hv_nmos w=2u   l=0.6u        ; cascode, qlow stays below vmid - Vt
+XMQCB  qlow   pdl    vss    vss    sg13_hv_nmos w=2u   l=0.6u
 
 * ---- count reset -------------------------------------------------------------
 * pd clears rstb at once. After power-down it follows vddl only through a weak

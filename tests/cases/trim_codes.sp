@@ -32,9 +32,10 @@ Vq3     vq3      0        {3*vdd/4}
 Egin    vgin     0        vddl  0  1
 Vpdd    pdd      0        0
 Vhcut   hcut     0        {vdd/4+0.4}
+Vpdhb   pdhb     0        {vdd}
 Vwake   waking   0        0
 Ewakeb  wakingb  0        vddl  0  1
-Xbias   vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut waking wakingb  bias_gen
+Xbias   vdd 0 vddl iref vbp vbpc vbn vbnc vocm vmid vq3 vgin pdd hcut pdhb waking wakingb  bias_gen
 Evddl   vddl     0        vdd   0  {22/24}
 Btemp   temper   0        V=temper
 
