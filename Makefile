@@ -26,8 +26,9 @@ typical: extract
 
 # ---- crossing corners, outside CI -------------------------------------------
 CROSSINGS       := crossings/crossings.toml
-CROSS_CORNERS   := ff_3v0_hot ff_3v6_cold ss_bcs_3v0 ss_bcs_3v6 ff_wcs_3v0 ff_wcs_3v6
-CROSS_BENCHES   := stability stress startup rail rail_loop settle function
+CROSS_CORNERS   := ff_3v0_hot ff_3v6_cold tt_3v6_cold tt_3v6_hot ss_3v6_cold ss_3v6_hot \
+                   ss_bcs_3v0 ss_bcs_3v6 ff_wcs_3v0 ff_wcs_3v6
+CROSS_BENCHES   := stability stress stress_pd startup rail rail_loop settle function
 comma           := ,
 CROSS_LIST      := $(subst $(eval) ,$(comma),$(CROSS_CORNERS))
 

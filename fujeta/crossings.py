@@ -19,6 +19,7 @@ BLOCKS = (
     ("trim_decoder",     "trim_codes", "unit_foldn_ua"),
     ("trim_decoder",     "trim_codes", "mid_leak_na"),
     ("bootstrap_switch", "stress",     "max_v"),
+    ("power_down",       "stress_pd",  "max_v"),
     ("bias_gen",         "startup",    "time_us"),
     ("switch_rail",      "rail",       "drop_min_v"),
     ("switch_rail",      "rail",       "drop_max_v"),
