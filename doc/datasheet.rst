@@ -480,13 +480,17 @@ high pin draws only leakage.
 6.2 Power-down
 --------------
 
-With pd high, the macro forces its clock phases into hold, and about 50 ns
-later stops the switch rail, takes iref, the bias lines and the outputs to
-their off levels and cuts every divider from vdd. No device then holds the
-full supply: the control runs on a quarter, half and three quarters of vdd
-from a diode stack, and every off level that would put vdd across one
-device goes through a two-device stack or to a mid-level. The system is
-expected to turn iref off; if it stays on, the macro sinks it to vss.
+With pd high, the macro forces its clock phases into hold and lifts vbp to
+vdd at once, so the OTA's tail, its loads and the trim current sources stop
+before the NMOS bias lines fall, whatever the trim code. About 50 ns later
+it stops the switch rail, takes iref, the other bias lines and the outputs
+to their off levels and cuts every divider from vdd. No device then holds
+the full supply: the control runs on a quarter, half and three quarters of
+vdd from a diode stack, and every off level that would put vdd across one
+device goes through a two-device stack or to a mid-level. pd may rise at
+any time, in track or in hold, with the clock running or stopped and at any
+trim code. The system is expected to turn iref off; if it stays on, the
+macro sinks it to vss.
 
 The table below gives, at each corner, the average current in power-down
 with the clock running at 1 MS/s, summed over vdd, clk, pd, the six trim
@@ -524,6 +528,22 @@ sample from the first hold edge after pd falls. The first sample within
 5 mV of the input after which every sample stays there came 2.65 us after
 pd fell at every corner (row wakeup, limit 5 us, CI run of section 10); the
 first two samples fall within the count. The curve is in section 8.5.
+
+Through the entry, with pd rising in the track phase that samples a
+full-scale input or in its hold, the largest gate-source, gate-drain or
+drain-source voltage of any device is 3.500 V at fast_hot, on the clock
+gate's series device XMIN1N as wakingb falls, at codes 0, 32 and 63 (rows
+power_down_entry_stress, power_down_entry_track_63,
+power_down_entry_hold_63 and power_down_entry_hold_0, limit 3.6 V, CI run
+of section 10). Runs of the same bench at codes 40 and 48, with the clock
+stopped and with iref off, gave at most 3.505 V (``signoff sim``), and the
+ten crossing corners gave at most 3.5999 V (document Crossing corners).
+Through the wake-up the trim cascodes reach 3.570 V at fast_hot, within
+the 3.6 V limit but above the datasheet's own 3.5 V margin (row
+device_stress_margin, stress bench). At ff, tt and ss with fast passives at
+3.6 V and -40 C the bias restart puts up to 3.623 V on the sampler's
+top-plate gate driver and on the CMFB's hold switches, above the 3.6 V
+limit (document Crossing corners).
 
 7 Area
 ======

@@ -302,10 +302,10 @@ the fix and the test or run that covers it.
 
 The plan for the drawn macro and a power-down mode was read against the
 built netlists and the sign-off tool's rules for drawn cells, which gave the
-findings M1 to M5. The power-down mode is now built, and M1 to M4 name the
-rows and runs that cover them. The drawn macro is not built yet, so M5 names
-the test that the later work brings, and its parts stand in
-``signoff/pending`` until then.
+findings M1 to M5, and the power-down entry runs gave M6. The power-down
+mode is now built, and M1 to M4 and M6 name the rows and runs that cover
+them. The drawn macro is not built yet, so M5 names the test that the later
+work brings, and its parts stand in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +377,13 @@ the test that the later work brings, and its parts stand in
      - Not built yet for the further leaves: the drawn macro's
        configuration. The wall time of this step's CI run and its longest
        runs are in the README.
+   * - M6
+     - At a code that steers trim units, the tail drives the folding nodes
+       after vbn falls: 3.80 V on the input pair at fast_hot.
+     - breaks device_stress
+     - pdhb lifts vbp before vbn falls, and XMN2K guards XMN2C.
+     - Rows power_down_entry_track_63, power_down_entry_hold_63 and
+       power_down_entry_hold_0.
 
 6 Findings of the top-plate level step
 ======================================

@@ -596,6 +596,8 @@ run that made them.
    mid-level, with XRP cut, until the bias current flows, so that the
    cascodes conduct and split the supply with their sources. It is not
    built, and the row stands in signoff/pending with its figure.
+   With the entry of note 9.12 the stress bench gives 3.570 V on the same
+   devices, 0.68 to 0.75 us after pd falls (``signoff sim``).
 
 9.9 vddl 30 mV low from the reference divider's cut
    The cut on top of the rail's reference divider, two PMOS devices of
@@ -623,3 +625,57 @@ run that made them.
    of commit 2cebb10. There the differential SFDR record at slow_cold
    stopped at 0.6 us with "timestep too small", where gear had given
    106.5 dB in the CI run of commit 7ae1afd. The rows run with gear again.
+
+9.12 Power-down entry at 3.80 V with trim units steered
+   On entry pdd took vbn, vcmfb and the outputs to vss within about 100 ns,
+   while vbp rose towards vdd only through XMPDP, from hcut and with a
+   quarter of vdd of gate drive (3.19 V 0.21 us after pd at fast_hot). The
+   tail and the steered trim units went on driving the folding nodes, which
+   had lost their NMOS sinks, up to 3.4 V, and the outputs, pulled to vss
+   through the closed flip switches, took the top plates below vss. The
+   input pair saw up to 3.80 V from gate to tail, and a steered unit's node,
+   cut off by its select switch, charged to vdd across its dump switch
+   (3.62 V). Code 32, the only code that the stress benches ran, steers no
+   unit. At fast_hot the rows power_down_entry_track_63,
+   power_down_entry_hold_63 and power_down_entry_hold_0 gave 3.778, 3.789
+   and 3.802 V (``signoff sim``, extracted core). Two attempts:
+
+   1. pdhb, a level that falls from vdd to a threshold above vq1 as soon as
+      pd rises, gates a 10u/0.5u pull-up XMPDF on vbp, which lifts vbp to
+      within 30 mV of vdd in 10 ns, ahead of pdd: 3.554 V at fast_hot on
+      XMN2C, whose drain vbp now sat at vdd while XMN2 still held its
+      source low, and 3.621 V at ss, 3.6 V and -40 C, where vbn's fall
+      coupled that source 23 mV below vss.
+   2. XMN2K, an NMOS on vq3 in series above XMN2C, keeps XMN2C's drain at
+      vq3 less a threshold once vbp is at vdd. The entry now gives at most
+      3.500 V at the four corners, on the clock gate's XMIN1N, at every code
+      run (0, 32, 40, 48 and 63), with pd in track or hold, the clock
+      running or stopped and iref on or off (``signoff sim`` of the
+      stress_pd bench), and at most 3.5999 V at the ten crossing corners
+      (make crossings at commit 6a08696). That figure is the trim
+      decoder's XOP4b at the first clock edge, whose series node ngspice's
+      pseudo-transient operating point left 0.2 V above vddl at ss with
+      fast passives, 3.6 V and -40 C.
+
+   The power-down current fell from 0.475 to 0.364 uA at fast_hot, as vbp
+   now reaches vdd where XMPDP left the current sources conducting, and
+   the wake-up stayed at 2.65 us at every corner (``signoff sim``).
+
+9.13 The bias restart overshoots at 3.6 V and -40 C
+   make crossings at commit 6a08696 ran the stress bench at the 3.6 V
+   crossings for the first time with the power-down mode. At ff, tt, and
+   ss with fast passives at 3.6 V and -40 C, vbn overshoots to 1.58 V in
+   the wake-up and vbnc jumps to 3.4 V 0.2 us after the clock is released
+   (tt, 3.6 V, -40 C). The level follower's sink holds lev near vss, sense
+   and the top-plate gate rise to vdd, and the sampler's XMGP and XMGN see
+   3.623 V from gate to drain, the CMFB's XM8 and XM10 3.622 V from gate
+   to source. The circuits before note 9.12 gave 3.623 and 3.621 V at tt and
+   ff there (``signoff sim``). It is not mended, and the case stands in
+   signoff/pending.
+
+9.14 No operating point for the rail's loop at ss, 3.6 V and -40 C
+   At ss_3v6_cold, a crossing corner added in the same run, the rail_loop
+   bench's pseudo-transient stops with "timestep too small", before and
+   after note 9.12, so the rail's phase margins there are not measured.
+   The rail bench's drop there stays within 0.308 to 0.346 V. It is not
+   mended, and the case stands in signoff/pending.

@@ -57,10 +57,11 @@ XMFD   fbot   waking vss    vss   sg13_hv_nmos w=8u    l=0.6u ng=2
 * ---- power-down ------------------------------------------------------------
 * iref is taken to vss, vbp to vdd and vbpc to vmid, so that no current flows
 * and no device holds vdd against a node at vss. vbnc rests where XMNC
-* carries the leakage of XMP1, a few hundred mV above vss. Without the pull-up
-* on vbp, its large gate load leaves it for microseconds where the current
-* sources still carry 0.26 uA at slow_cold. The pull-up and iref's pull-down
-* let go together when pdd falls.
+* carries the leakage of XMP1, a few hundred mV above vss. vbp must reach
+* vdd before vbn falls, or the tail and the steered trim units drive the
+* folding nodes, which have lost their sinks, towards vdd. XMPDF lifts it
+* from pdhb as soon as pd rises, XMPDP holds it from hcut, and both let go
+* as hcut falls after pdd.
 XMPDI  iref   pdd    vss    vss   sg13_hv_nmos w=2u    l=0.6u        ; takes the system's 10 uA if it stays on
 XMPDP  vbp    vq3    hcut   vdd   sg13_hv_pmos w=2u    l=0.5u        ; from hcut, which is vdd only in power-down; off in operation, where vbp sits near vq3
 XMPDF  vbp    pdhb   vdd    vdd   sg13_hv_pmos w=10u   l=0.5u        ; lifts vbp within nanoseconds of pd, before vbn falls

@@ -251,15 +251,22 @@ error, 0.3 dB of SFDR and 0.3 uV of noise of those in the table above
 
 ## 4 Crossing corners
 
-`make crossings` runs each block's shortest bench once at six corners
-outside the specification's four: ff at 3.0 V and 125 C, ff at 3.6 V and
--40 C, and ss with fast passives and ff with slow passives, each at 3.0 and
-3.6 V. It runs from crossings/crossings.toml, outside signoff/, so CI does
-not run it. The document Crossing corners holds every figure of its one
-run, at commit 5c82e36, and lists no miss. The closest figures to their
-limits were device stress, 3.456 V with ss and fast passives at 3.6 V and
--40 C against the own 3.5 V row (3.576 V before the changes of failure
-note 4.8), and the rail's drop, 0.333 V with ff at 3.6 V and -40 C.
+`make crossings` runs each block's shortest bench once at ten corners
+outside the specification's four: ff at 3.0 V and 125 C, ff, tt and ss at
+3.6 V and -40 C, tt and ss at 3.6 V and 125 C, and ss with fast passives and
+ff with slow passives, each at 3.0 and 3.6 V. It runs from
+crossings/crossings.toml, outside signoff/, so CI does not run it. The
+document Crossing corners holds every figure of its run at commit 6a08696,
+with the power-down mode. Power-down entry (the stress_pd rows at codes 32,
+63 and 0) stayed within 3.6 V at all ten corners, at most 3.5999 V with ss
+and fast passives at 3.6 V and -40 C. The run missed in two places, both
+in signoff/pending. The stress bench's wake-up gave up to 3.623 V at ff, tt
+and ss with fast passives at 3.6 V and -40 C, against device_stress's 3.6 V
+(failure log, note 9.13), and the rail's loop bench found no operating
+point at ss, 3.6 V and -40 C (note 9.14). The stress bench also missed the
+own 3.5 V row device_stress_margin at seven of the ten corners, as it does
+at fast_hot. The rail's largest drop was
+0.347 V with ff at 3.6 V and -40 C, against 0.35 V.
 
 ## 5 The ADC's array, the top plates and single-ended input
 
@@ -365,23 +372,34 @@ vdd, because vddl is at vss in power-down:
 - pdl resets the wake-up count at once. Its output waking holds the clock
   generator's first gate in hold whatever clk does, so each bootstrapped
   gate discharges through its own hold path.
+- pdl also pulls pdhb from vdd to a threshold above vq1, and pdhb lifts vbp
+  to vdd through XMPDF within about 10 ns. The tail, the loads and the trim
+  units stop before the NMOS bias lines fall, so no current is left to
+  drive the folding nodes up at any trim code. XMN2K, in series above the
+  cascode XMN2C of vbp's bias branch, keeps that cascode off the full
+  supply once vbp is at vdd.
 - pdd then stops the rail's loop, pulls vddl and iref to vss, the outputs and
   vcmfb to vss, cuts the dividers from vdd through two-device stacks gated
-  by hcut and vmid, holds vbp at vdd and vbpc near vmid.
+  by hcut and vmid, and holds vbpc near vmid.
 - vgin follows vddl in operation and sits a threshold below vq3 in
   power-down. It gates the clock and trim pins' pass devices and supplies
   the trim decoder, so a high pin holds at most vdd - vgin and the
   decoder's switches keep the trim units' nodes off vdd.
 
-When pd falls, pdd lets the rail and the bias restart. The count's reset
-ends about 0.5 us after vddl is back, and the count then releases the clock
-on the second rising clk edge. Until then the outputs are held at vocm,
-vcmfb at vbn, and a 13.2 kohm divider from vddl starts vocm.
+When pd falls, pdd lets the rail and the bias restart, and XMPDF and XMPDP
+let vbp go as hcut falls. The count's reset ends about 0.5 us after vddl is
+back, and the count then releases the clock on the second rising clk edge.
+Until then the outputs are held at vocm, vcmfb at vbn, and a 13.2 kohm
+divider from vddl starts vocm.
 
 The rows power_down_current, trim_pin_current and wakeup hold these at
-every corner, and the stress bench raises pd in the middle of a track and
-of a hold phase and releases it, with iref on (section 3). The figures of
-the CI run are in section 3 and in the datasheet's section 6.
+every corner. The stress_pd bench raises pd in the track phase that samples
+a full-scale input and in its hold, with iref on, at codes 32, 63 and 0
+(rows power_down_entry_stress, power_down_entry_track_63,
+power_down_entry_hold_63 and power_down_entry_hold_0), and the stress bench
+raises pd in the middle of a track and of a hold phase and releases it
+(section 3). The figures of the CI run are in section 3 and in the
+datasheet's section 6.
 
 ## 7 Set-up and test
 
