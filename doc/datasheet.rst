@@ -173,7 +173,8 @@ in the README's results.
      - 88.4 deg
      - 88.4 deg (slow_cold)
      - extracted core
-   * - held-output noise, track plus hold, at 125 C (estimate from .noise)
+   * - held-output noise, track plus hold, integrated from 1 kHz to 10 GHz,
+       at 125 C (estimate from .noise)
      - at most 200 uV rms
      - 141.7 uV
      - 147.7 uV (fast_hot)

@@ -152,7 +152,7 @@ fast_hot of the specification, where the row runs at all four.
 | settling error, signoff/ota_core.toml (settling_extracted) | at most 0.5 mV | extracted core | 0.001 mV | 0.003 mV (slow_hot) |
 | phase margin, differential hold loop | at least 60 deg | extracted core | 81.4 deg | 80.7 deg (slow_cold) |
 | phase margin, common-mode loop | at least 60 deg | extracted core | 88.4 deg | 88.4 deg (slow_cold) |
-| held-output noise, track plus hold, estimate from .noise at 125 C | at most 200 uV rms | extracted core | 141.7 uV (track 73.3, hold 121.2) | 147.7 uV (fast_hot) |
+| held-output noise, track plus hold, integrated from 1 kHz to 10 GHz, at 125 C (estimate from .noise) | at most 200 uV rms | extracted core | 141.7 uV (track 73.3, hold 121.2) | 147.7 uV (fast_hot) |
 | OTA's part of the hold noise at 125 C (own figure, no limit) | | extracted core | 117.5 uV, 0.940 of the hold noise power | |
 | device stress, largest gate-source, gate-drain or drain-source | at most 3.6 V, and 3.5 V (own row device_stress_margin) | extracted core | 3.172 V (xswp.xmclmp, gate-drain) | 3.451 V (fast_hot, xswp.xmclmp, gate-drain) |
 | sampling switch gate to bulk (own figure, no limit) | | extracted core | 5.24 V | 5.61 V (fast_hot) |
