@@ -2,13 +2,13 @@
 * ----------------------------------------------------------------------------
 * stress_pd.sp                     pd rising in track or hold, full-scale input
 * ----------------------------------------------------------------------------
-* The input alternates between -2 amp and +2 amp differential, and pd rises
-* at pdhigh with iref on: 1.35 us is the middle of the track phase that
-* samples +2 amp and 1.85 us the middle of its hold. polarity=-1 swaps the
-* two samples, and a code other than 32 steers trim units into the folding
-* nodes. clockpulses=2 stops the clock low from 1.6 us, and irefpd=0 turns
-* iref off with pd. The run ends 0.85 us after pd rises, with vddl and the
-* bias lines at their off levels.
+* The input alternates between -2*amp and +2*amp differential (+-1.6 V),
+* and pd rises at pdhigh with iref on: 1.35 us is the middle of the track
+* phase that samples +2*amp and 1.85 us the middle of its hold. polarity=-1
+* swaps the two samples, and a code other than 32 steers trim units into the
+* folding nodes. clockpulses=2 stops the clock low from 1.6 us, and
+* irefpd=0 turns iref off with pd. The run ends 0.85 us after pd rises,
+* with vddl and the bias lines at their off levels.
 
 .param code=32 polarity=1 amp=0.8 clockpulses=0
 .include harness.inc
