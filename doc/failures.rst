@@ -326,6 +326,20 @@ run that made them.
    gave the same figure as before, 0.011 mV (``signoff sim`` of the model
    bench, extracted core).
 
+5.12 A trim reading without an operating point at 3.6 V and -40 C
+   In the CI run of commit c8f99fe, which added the power-down entry
+   devices of note 9.12, the trim bench's reading of mismatch sample 11 at
+   3.6 V and -40 C found no operating point: ngspice's homotopies failed and
+   its pseudo-transient stopped at its first step with "timestep too small"
+   on iref. The same deck converged with XMN2K taken out, with the
+   harness's start switch on pdhb taken out, or with a start level on iref,
+   so the failure follows small changes as in note 9.6. A reading whose operating point fails now runs once more with the
+   operating point from the pseudo-transient alone in 10 ns steps, as the
+   rail_loop bench takes its own, and the trim log marks it. Sample 11 then
+   read 0.998 mV there, and the 20 samples gave 0.018 to 0.430 mV after
+   trim and at most 1.632 mV across supply and temperature (``signoff sim``
+   of the trim bench at tt, extracted core), with no other reading marked.
+
 6 Drawn core
 ============
 

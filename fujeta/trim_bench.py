@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from fujeta import MeasurementError, command_line, figure_line
-from fujeta.spice_session import SpiceSession
+from fujeta.spice_session import SpiceError, SpiceSession
 from fujeta.trim import search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,14 @@ RUN_TO  = "1.05u"
 
 # Codes above 32 inject into foldp, which raises outp - outn.
 SLOPE_SIGN = 1
+
+# ---- operating point ----------------------------------------------------------
+# ngspice's homotopies and its pseudo-transient at the default step both
+# failed for one mismatch sample at 3.6 V and -40 C. Such a reading runs once
+# more with the operating point from the pseudo-transient alone in 10 ns
+# steps, as the rail_loop bench takes its own, and the log marks it.
+OPERATING_POINT_FAILED = "transient op failed"
+PSEUDO_TRANSIENT = "optran 0 0 0 10n 20u 0"
 
 
 def _environment(name):
@@ -68,6 +76,31 @@ def deck(header, netlist):
     ])
 
 
+def held_offset_mv(session, code, supply, temperature):
+    """Held outp - outn of one period in mV, and whether the pseudo-transient gave its operating point."""
+    # Each reading keeps outp and outn alone. A copy of this bench that kept
+    # every node, as a tran without a save does, took 61.5 s for sample 1 at
+    # tt against 57.6 s, with the same ten readings.
+    def simulate(start):
+        session.reset({"code": code, "vdd": supply}, temperature)
+        if start:
+            session.command(start)
+        session.command("save outp outn")
+        session.command(f"tran 1n {RUN_TO} 0 5n")
+
+    pseudo_transient = False
+    try:
+        simulate(None)
+    except SpiceError as error:
+        if OPERATING_POINT_FAILED not in str(error).lower():
+            raise
+        simulate(PSEUDO_TRANSIENT)
+        pseudo_transient = True
+    session.command("let diff = v(outp) - v(outn)")
+    session.command(f"meas tran held find diff at={READ_AT}")
+    return 1000.0 * session.value("held"), pseudo_transient
+
+
 def main(argv=None):
     header = _environment("SIGNOFF_HEADER")
     netlist = _environment("SIGNOFF_NETLIST")
@@ -83,17 +116,10 @@ def main(argv=None):
     with SpiceSession("trim.sp", cwd=folder) as session:
         session.command("set num_threads=1")
 
-        # Each reading keeps outp and outn alone. A copy of this bench that kept
-        # every node, as a tran without a save does, took 61.5 s for sample 1 at
-        # tt against 57.6 s, with the same ten readings.
         def reading(code, supply=vdd, temperature=temp):
-            session.reset({"code": code, "vdd": supply}, temperature)
-            session.command("save outp outn")
-            session.command(f"tran 1n {RUN_TO} 0 5n")
-            session.command("let diff = v(outp) - v(outn)")
-            session.command(f"meas tran held find diff at={READ_AT}")
-            offset = 1000.0 * session.value("held")
-            log.write(f"code {code:2d}  {supply:.2f} V  {temperature:6.1f} C  {offset:9.4f} mV\n")
+            offset, pseudo_transient = held_offset_mv(session, code, supply, temperature)
+            start = "  operating point from the pseudo-transient alone" if pseudo_transient else ""
+            log.write(f"code {code:2d}  {supply:.2f} V  {temperature:6.1f} C  {offset:9.4f} mV{start}\n")
             log.flush()
             return offset
 

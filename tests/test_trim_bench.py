@@ -118,11 +118,14 @@ class Part:
         self.temperature = temperature
         self.saved = []
         self.stop = None
+        self.pseudo_transient = False
 
     def command(self, text):
         self.last_command = text
         self.last_output = ""
-        if text.startswith("save "):
+        if text == trim_bench.PSEUDO_TRANSIENT:
+            self.pseudo_transient = True
+        elif text.startswith("save "):
             self.saved = text.split()[1:]
         elif text.startswith("tran "):
             assert self.saved == ["outp", "outn"]
@@ -173,3 +176,47 @@ def test_missing_or_garbled_reading_fails(signoff, capsys, answer):
     part = Part({}, answer=answer)
     assert command_line(lambda argv: signoff(part), program="trim_bench") == 1
     assert capsys.readouterr().out == ""
+
+
+# ---- operating point that fails --------------------------------------------
+
+OPERATING_POINT_ERROR = "'tran 1n 1.05u 0 5n' failed: Error: Transient op failed, timestep too small"
+
+
+class StubbornPart(Part):
+    """Part whose operating point fails at some conditions unless the pseudo-transient gives it."""
+
+    def __init__(self, shifts, failing, error=OPERATING_POINT_ERROR, always=False):
+        super().__init__(shifts)
+        self.failing = failing
+        self.error = error
+        self.always = always
+        self.starts = []
+
+    def command(self, text):
+        if text.startswith("tran ") and (self.vdd, self.temperature) in self.failing:
+            self.starts.append(self.pseudo_transient)
+            if self.always or not self.pseudo_transient:
+                raise trim_bench.SpiceError(self.error)
+        return super().command(text)
+
+
+def test_failed_operating_point_is_read_again_from_the_pseudo_transient(signoff, tmp_path):
+    part = StubbornPart({(3.6, -40.0): -2.5}, failing={(3.6, -40.0)})
+    figures = {name: float(value) for name, value in signoff(part).items()}
+    assert part.starts == [False, True]
+    assert figures["offset_drift_mv"] == pytest.approx(2.8)
+    log = (tmp_path / "trim.log").read_text().splitlines()
+    marked = [line for line in log if line.endswith("operating point from the pseudo-transient alone")]
+    assert len(log) == 10 and len(marked) == 1 and "3.60 V" in marked[0]
+
+
+@pytest.mark.parametrize("error, always", [
+    ("'tran 1n 1.05u 0 5n' failed: doAnalyses: TRAN:  Timestep too small; trouble with node \"outp\"", False),
+    (OPERATING_POINT_ERROR, True),
+])
+def test_other_failures_and_a_second_failed_operating_point_fail(signoff, capsys, error, always):
+    part = StubbornPart({}, failing={(3.0, 125.0)}, error=error, always=always)
+    assert command_line(lambda argv: signoff(part), program="trim_bench") == 1
+    assert capsys.readouterr().out == ""
+    assert part.starts == ([False] if not always else [False, True])
