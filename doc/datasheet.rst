@@ -142,7 +142,7 @@ bounds are the datasheet's and are marked so.
 
 The table comes from the CI run of commit e70dc4f, before the power-down
 mode. The rows of the power-down mode, and the figures of the other rows
-with it, come from the CI run of commit 2cebb10 and are in section 6.2 and
+with it, come from the CI run of commit c8f99fe and are in section 6.2 and
 in the README's results.
 
 .. list-table::
@@ -508,17 +508,17 @@ operation and in power-down alike, which the table leaves out.
      - Power-down current (limit 1 uA)
      - Current into a high trim pin (limit 10 nA)
    * - tt
-     - 0.147 uA
-     - 9.1 pA
+     - 0.109 uA
+     - 7.4 pA
    * - slow_cold
-     - 0.066 uA
-     - 7.3 pA
+     - 0.016 uA
+     - 8.6 pA
    * - slow_hot
-     - 0.295 uA
-     - 7.6 pA
+     - 0.135 uA
+     - 7.9 pA
    * - fast_hot
-     - 0.475 uA
-     - 6.8 pA
+     - 0.364 uA
+     - 6.2 pA
 
 When pd falls, the rail and the bias restart, and a count holds the clock
 in hold, the outputs at vocm and vcmfb at vbn until the second rising clk
@@ -855,7 +855,17 @@ circuits that they ran on.
        FAIL on the stability and SFDR benches at slow_cold (README,
        section 3)
      - extracted core, other blocks schematic
-     - 4 (power-down rows), 6, 8.5
+     - 8.5
+   * - ``.ci/run`` on a fresh clone of commit c8f99fe, 2026-12-26, with the
+       power-down entry as built, which ended in SIGNOFF FAIL as one trim
+       reading found no operating point (README, section 3)
+     - extracted core, other blocks schematic
+     - 4 (power-down rows), 6
+   * - ``signoff sim`` of the stress_pd bench at the four corners with the
+       clock stopped, iref off and at codes 40 and 48, on the circuits of
+       commit e4604a8, and ``make crossings`` at commit 6a08696
+     - extracted core, other blocks schematic
+     - 6.2
    * - ``make area`` and ``make layout-plot``
      - schematic device sums and drawn layout
      - 7, 8.4

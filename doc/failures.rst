@@ -673,7 +673,12 @@ run that made them.
 
    The power-down current fell from 0.475 to 0.364 uA at fast_hot, as vbp
    now reaches vdd where XMPDP left the current sources conducting, and
-   the wake-up stayed at 2.65 us at every corner (``signoff sim``).
+   the wake-up stayed at 2.65 us at every corner (``signoff sim``). The
+   start-up came one clock period later at tt, slow_cold and slow_hot (2.0,
+   3.0 and 3.0 us in the CI run of commit c8f99fe), as pdhb lags vdd while
+   the supply ramps and XMPDF holds vbp near vdd until the control's levels
+   are up. That run's start-up deck at tt was ready at 11.0005 us, and at
+   10.0005 us with XMPDF taken out (ngspice).
 
 9.13 The bias restart overshoots at 3.6 V and -40 C
    make crossings at commit 6a08696 ran the stress bench at the 3.6 V

@@ -141,7 +141,7 @@ called by `make test` in `.ci/run` on a fresh clone of commit e70dc4f,
 2026-12-26, before the power-down mode. The circuits have since gained the
 power-down devices, the trim pins' pass devices and the benches' start
 switches, and the table after this one gives the figures of the CI run of
-commit 2cebb10 with them. "tt" is the typical corner at 3.3 V and 27 C;
+commit c8f99fe with them. "tt" is the typical corner at 3.3 V and 27 C;
 "worst" is the worst of the four corners tt, slow_cold, slow_hot and
 fast_hot of the specification, where the row runs at all four.
 
@@ -211,43 +211,45 @@ trim-code test, the swapped trim select lines by the trim_step row, the
 top-plate level tied to inn alone by the previous_single_low row, and the
 layout fault by LVS.
 
-The CI run of commit 2cebb10 (`.ci/run` on a fresh clone, 2026-12-26)
-ran every row with the power-down mode. It used trapezoidal integration,
-which the present commit drops again, and ended in SIGNOFF FAIL, its spec check in error: the
-stability bench's hold operating point at slow_cold lay more than 10 mV
-from its transient, the differential SFDR record at slow_cold stopped with
-"timestep too small", and device_stress_margin missed at fast_hot (pending,
-failure log note 9.8). Its five planted faults were all caught, the
-power-down fault clock_gate_open by power_down_entry_stress. After that
-run the commit returned to gear integration and gave the stability bench
-100 Mohm held paths (failure log, notes 9.10 and 9.11). `signoff sim` on
-these circuits then gave phase margins of 81.4 and 88.4 deg at tt and at
-least 80.7 and 88.4 deg at every corner, 106.6 dB for the differential
-SFDR record at slow_cold (78.8 dB single-ended) and 147.5 uV of noise at
-fast_hot. The whole configuration has not been run in CI at this commit. The stability bench failed the same way in the
-stopped CI run of commit 7ae1afd, with gear integration, where that SFDR
-record gave 106.5 dB. Its other figures, all on the extracted core, are
-below. The other rows' figures came within 0.05 mV of held or settling
-error, 0.3 dB of SFDR and 0.3 uV of noise of those in the table above
-(read from the run's values.csv).
+The CI run of commit c8f99fe (`.ci/run` on a fresh clone, 2026-12-26) ran
+every row with the power-down mode and its entry as now built (failure
+log, note 9.12). It ended in SIGNOFF FAIL with its spec check in error.
+The trim bench's reading of mismatch sample 11 at 3.6 V and -40 C found no
+operating point, which left offset_after_trim, offset_drift and trim_range
+without a value (note 5.12), and device_stress_margin missed at fast_hot
+(pending, note 9.8). Every other row met, signoff/ota_core.toml gave
+SIGNOFF PASS, and the five planted faults were all caught, the power-down
+fault clock_gate_open by power_down_entry_stress. The next commit reads
+such a reading again with the operating point from the pseudo-transient,
+and the trim rows in the table below come from `signoff sim` of the trim
+bench at tt on it. Every figure is on the extracted core.
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| current in power-down, clock running, vdd and every input pin but iref (own row power_down_current) | at most 1 uA | 0.147 uA | 0.475 uA (fast_hot) |
-| current into a high trim pin, in operation and in power-down (own row trim_pin_current) | at most 10 nA | 0.009 nA | 0.009 nA (tt) |
+| current in power-down, clock running, vdd and every input pin but iref (own row power_down_current) | at most 1 uA | 0.109 uA | 0.364 uA (fast_hot) |
+| current into a high trim pin, in operation and in power-down (own row trim_pin_current) | at most 10 nA | 0.007 nA | 0.009 nA (slow_cold) |
 | wake-up, pd falling to the first good held sample, +1.6 V input (own row wakeup) | at most 5 us | 2.65 us | 2.65 us at every corner |
-| device stress through pd rising in track (own row power_down_entry_stress) | at most 3.6 V | 3.264 V | 3.550 V (fast_hot, trim cascode XMC1) |
-| device stress, stress bench with pd in track and hold | at most 3.6 V, and 3.5 V (own row device_stress_margin) | 3.289 V | 3.578 V (fast_hot, trim cascode XMC1, drain-source, 0.75 us after pd falls) |
-| start-up, 90 % supply to the first sample that stays within 5 mV | at most 20 us | 1.0 us (ready at 10.0005 us) | 2.0 us (slow_cold) |
-| held error, full-scale staircase | at most 5 mV | 0.624 mV | 0.908 mV (fast_hot) |
-| phase margin, differential and common-mode hold loops | at least 60 deg | 81.4, 88.4 deg | no value at slow_cold; 81.5, 88.4 deg (fast_hot) |
-| SFDR, 64-sample record, 3.0 Vpp | at least 66 dB | 107.6 dB | no value at slow_cold; 102.6 dB (fast_hot) |
+| device stress through pd rising in the track of a +1.6 V sample, code 32 (own row power_down_entry_stress) | at most 3.6 V | 3.218 V | 3.484 V (fast_hot, wake-up count XMBS1) |
+| the same at code 63 (own row power_down_entry_track_63) | at most 3.6 V | 3.217 V | 3.484 V (fast_hot) |
+| pd rising in the hold of that sample, code 63 (own row power_down_entry_hold_63) | at most 3.6 V | 3.283 V | 3.500 V (fast_hot, clock gate XMIN1N) |
+| pd rising in the hold of a -1.6 V sample, code 0 (own row power_down_entry_hold_0) | at most 3.6 V | 3.283 V | 3.500 V (fast_hot, clock gate XMIN1N) |
+| device stress, stress bench with pd in track and hold and the wake-up | at most 3.6 V, and 3.5 V (own row device_stress_margin) | 3.283 V | 3.570 V (fast_hot, trim cascode XMC1, drain-source, 0.68 us after pd falls) |
+| start-up, 90 % supply to the first sample that stays within 5 mV | at most 20 us | 2.0 us (ready at 11.0005 us) | 3.0 us (slow_cold and slow_hot) |
+| held error, full-scale staircase | at most 5 mV | 0.625 mV | 0.911 mV (fast_hot) |
+| phase margin, differential and common-mode hold loops | at least 60 deg | 81.4, 88.3 deg | 80.7 deg (slow_cold), 88.3 deg (fast_hot) |
+| held-output noise, track plus hold, integrated from 1 kHz to 10 GHz, at 125 C (estimate from .noise) | at most 200 uV rms | 141.5 uV | 147.5 uV (fast_hot) |
+| SFDR, 64-sample record, 3.0 Vpp | at least 66 dB | 108.4 dB | 102.7 dB (fast_hot) |
 | average supply current at 1 MS/s | at most 0.8 mA | 0.377 mA | tt only |
 | vdd - vddl (own rows rail_drop_low and rail_drop_high) | 0.2 to 0.35 V | 0.277 to 0.310 V | 0.247 V (slow_hot) to 0.333 V (fast_hot) |
 | switch_rail phase margin, stopped and running (own rows) | at least 60 deg | 83.7, 81.0 deg | 81.1, 76.5 deg (slow_cold) |
-| offset after the trim search, 20 mismatch samples | at most 0.6 mV | 0.075 to 0.471 mV | tt only |
-| offset with the 27 C code held at 3.0/3.6 V and -40/125 C | at most 4 mV | 0.205 to 1.689 mV | tt only |
-| model against transistors on the SFDR record | at most 1 mV | 0.012 mV | tt only |
+| offset after the trim search, 20 mismatch samples (`signoff sim`, commit ead1780) | at most 0.6 mV | 0.018 to 0.430 mV | tt only |
+| offset with the 27 C code held at 3.0/3.6 V and -40/125 C (the same run) | at most 4 mV | 0.160 to 1.632 mV | tt only |
+| model against transistors on the SFDR record | at most 1 mV | 0.011 mV | tt only |
+
+The start-up takes one clock period longer than before the entry of note
+9.12 at tt, slow_cold and slow_hot. While the supply ramps, pdhb lags vdd
+until the control's levels are up, and XMPDF holds vbp near vdd, so the
+first good sample comes one period later.
 
 ## 4 Crossing corners
 
@@ -458,7 +460,11 @@ signoff/fujeta.toml took 2028 s on its rows, against 1271 s in the CI run
 of commit e70dc4f, and 316 s on its five planted faults, against 91 s. The
 whole run took 40 minutes 30 seconds, and it used trapezoidal integration.
 The CI run of commit 7ae1afd, with gear integration, had not finished the
-rows after 44 minutes and was stopped.
+rows after 44 minutes and was stopped. The CI run of commit c8f99fe, with
+gear integration and the three power-down entry rows of codes 63 and 0
+(twelve runs, each about 75 s at fast_hot in `signoff sim`), took 73
+minutes 30 seconds on this machine: 3727 s on the rows of
+signoff/fujeta.toml, 432 s on its faults and 51 s on signoff/ota_core.toml.
 
 Each run of the macro is now about 1.7 times as long: the function bench at
 tt took 127 s against 73 s for the circuits of commit 312840c, both
