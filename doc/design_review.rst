@@ -150,7 +150,7 @@ and the test or run that covers it.
        and the trim-code case loaded typical models itself.
      - gives false figures
      - ``make crossings`` runs each block's shortest bench from
-       crossings/crossings.toml, outside signoff/, at six crossing corners.
+       crossings/crossings.toml, outside signoff/, at ten crossing corners.
        The trim-code case takes its models, supply and temperature from its
        caller and prints them.
      - The run of ``make crossings`` in the crossing-corner document, and
